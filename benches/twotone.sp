@@ -13,10 +13,10 @@ vbbn5 bbn4 0 dc {vdd/2} sin({vdd/2} {-side} 5meg)
 xfix bbsp bbsn BBP BBN RFP RFN VDD 0 okavi_fixture
 
 * saturation probes on the signal path of the core
-xsat_ma xfix.xdut.xcore.dp xfix.xdut.gp xfix.xdut.xcore.xu1.sa 0 okavi_satprobe w=40 l=0.5
-xsat_mb xfix.xdut.xcore.dn xfix.xdut.gn xfix.xdut.xcore.xu1.sb 0 okavi_satprobe w=40 l=0.5
-xsat_ra xfix.xdut.xcore.rdp xfix.xdut.gp xfix.xdut.xcore.xur.sa 0 okavi_satprobe w=40 l=0.5
-xsat_rb xfix.xdut.xcore.rdn xfix.xdut.gn xfix.xdut.xcore.xur.sb 0 okavi_satprobe w=40 l=0.5
+xsat_ma xfix.xdut.xcore.dp xfix.xdut.gp xfix.xdut.s 0 okavi_satprobe_unit
+xsat_mb xfix.xdut.xcore.dn xfix.xdut.gn xfix.xdut.s 0 okavi_satprobe_unit
+xsat_ra xfix.xdut.xcore.rdp xfix.xdut.gp xfix.xdut.s 0 okavi_satprobe_unit
+xsat_rb xfix.xdut.xcore.rdn xfix.xdut.gn xfix.xdut.s 0 okavi_satprobe_unit
 xsat_tail xfix.xdut.s xfix.xdut.ntail 0 0 okavi_satprobe w=80 l=0.8
 xsat_q1 RFP xfix.xdut.lop xfix.xdut.xcore.dp 0 okavi_satprobe w=48 l=0.15
 xsat_q2 RFN xfix.xdut.lon xfix.xdut.xcore.dp 0 okavi_satprobe w=48 l=0.15
