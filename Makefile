@@ -29,5 +29,15 @@ signoff: seq
 sim: seq
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
+# the drawn converter core, and its picture for the block document
+.PHONY: layout layout-png
+layout:
+	@python3 -c 'import gdstk' 2>/dev/null || python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore gdstk==1.0.2
+	@mkdir -p build/layout
+	$(PYTHON) tools/core_layout.py build/layout/okavi_core.gds
+
+layout-png: layout
+	$$PYTHON_EXE tools/layout_png.py build/layout/okavi_core.gds doc/blocks/okavi_core.png
+
 clean:
 	rm -rf build
