@@ -176,14 +176,15 @@ def resistor(x, y):
 
 
 # Converter unit: 17 by 38 um. Tail halves at both ends of the row, the pair as A BB A
-# in the middle, so the A and B centroids coincide at the unit centre.
+# in the middle, so the A and B centroids coincide at the unit centre. The B fingers
+# share their source, so DP and DN each have two unshared drain strips per unit.
 UNIT_W, UNIT_H = 17.0, 38.0
 ROW_Y, ROW_W = 12.6, 20.0
 PAIR_L, TAIL_L = 0.5, 0.8
 UNIT_ISLANDS = [
     ["VSS", ("NTAIL", TAIL_L), "S", ("NTAIL", TAIL_L), "VSS"],
     ["DP", ("GP", PAIR_L), "SA"],
-    ["SB", ("GN", PAIR_L), "DN", ("GN", PAIR_L), "SB"],
+    ["DN", ("GN", PAIR_L), "SB", ("GN", PAIR_L), "DN"],
     ["SA", ("GP", PAIR_L), "DP"],
     ["VSS", ("NTAIL", TAIL_L), "S", ("NTAIL", TAIL_L), "VSS"],
 ]
@@ -219,7 +220,8 @@ def unit(x0, y0):
     for x in s_x:
         half = [gate for gate in gates if gate[1] == "NTAIL" and abs(gate[0] - x) < 1.0]
         gate_strap(half, {"NTAIL"}, top_contact, row_top, [x])
-    gate_strap(gates, {"GN"}, bottom_contact, row_bottom, [centre])
+    dn_x = [x for x, net in strips if net == "DN"]
+    gate_strap(gates, {"GN"}, bottom_contact, row_bottom, dn_x)
     gate_ends(gates, {"GP", "NTAIL"}, row_bottom - 0.2, row_bottom)
     gate_ends(gates, {"GN"}, row_top, row_top + 0.2)
     for x in sa_x:
@@ -228,15 +230,18 @@ def unit(x0, y0):
     for x in s_x:
         met1_line(x, top_contact, y0 + UNIT_BUSES["NTAIL"])
         via1(x, y0 + UNIT_BUSES["NTAIL"])
-    met1_line(centre, bottom_contact, y0 + UNIT_BUSES["GN"])
-    via1(centre, y0 + UNIT_BUSES["GN"])
+    for x in dn_x:
+        met1_line(x, bottom_contact, y0 + UNIT_BUSES["GN"])
+        via1(x, y0 + UNIT_BUSES["GN"])
 
-    # resistors: A on the left under its first SA strip, B on the right under an SB strip
+    # resistors, A on the left and B on the right, each dropped from its source bus
     res_y = y0 + 4.4
     res_a, res_b = centre - 3.365, centre + 3.365
     rect("rpm", res_a, res_y - 3.4, res_b, res_y + 3.4)    # one rpm, 0.84 spacing otherwise
-    for x in (res_a, res_b):
+    for x, net in ((res_a, "SA"), (res_b, "SB")):
         resistor(x, res_y)
+        met1_line(x, res_y + 2.2, y0 + UNIT_BUSES[net])
+        via1(x, y0 + UNIT_BUSES[net])
         for dx in (-2.0, -1.0, 0.0, 1.0, 2.0):
             via1(x + dx, y0 + UNIT_BUSES["S2"])
 
@@ -251,8 +256,6 @@ def unit(x0, y0):
             bus_name = "S1" if net == "S" else net
             met1_line(x, row_bottom + 0.1, y0 + UNIT_BUSES[bus_name])
             via1(x, y0 + UNIT_BUSES[bus_name])
-    met1_line(min(sa_x), row_bottom, res_y + 2.2)
-    met1_line(max(x for x, net in strips if net == "SB"), row_bottom, res_y + 2.2)
 
     for name, y in UNIT_BUSES.items():
         bus(y0 + y, x0 + 0.6, x0 + UNIT_W - 0.6)
