@@ -201,7 +201,7 @@ TRUNK_BUSES = {"S1": "S", "S2": "S", "GP": "GP", "GN": "GN", "NTAIL": "NTAIL",
                "DP": "DP", "DN": "DN"}
 
 
-def unit(x0, y0):
+def unit(x0, y0, swapped):
     centre = x0 + UNIT_W / 2
     row_bottom, row_top = y0 + ROW_Y, y0 + ROW_Y + ROW_W
     strips, gates, _ = finger_row(centre - ROW_SPAN / 2, row_bottom, ROW_W, UNIT_ISLANDS,
@@ -234,10 +234,12 @@ def unit(x0, y0):
         met1_line(x, bottom_contact, y0 + UNIT_BUSES["GN"])
         via1(x, y0 + UNIT_BUSES["GN"])
 
-    # resistors, A on the left and B on the right, each dropped from its source bus
+    # resistors, A on the left unless swapped, each dropped from its source bus
     res_y = y0 + 4.4
     res_a, res_b = centre - 3.365, centre + 3.365
-    rect("rpm", res_a, res_y - 3.4, res_b, res_y + 3.4)    # one rpm, 0.84 spacing otherwise
+    if swapped:
+        res_a, res_b = res_b, res_a
+    rect("rpm", centre - 3.365, res_y - 3.4, centre + 3.365, res_y + 3.4)    # one rpm, 0.84 spacing otherwise
     for x, net in ((res_a, "SA"), (res_b, "SB")):
         resistor(x, res_y)
         met1_line(x, res_y + 2.2, y0 + UNIT_BUSES[net])
@@ -265,7 +267,8 @@ def unit(x0, y0):
     tap(x0 + UNIT_W - 0.41, y0 + 0.41, x0 + UNIT_W, y0 + UNIT_H - 0.41)
 
 
-# Array: columns 4 um apart, rows abutting. The replica is the middle unit.
+# Array: columns 4 um apart, rows abutting. The replica is the middle unit. The resistors
+# swap sides in a checkerboard, so the main units have four A resistors on each side.
 GAP = 4.0
 PITCH_X = UNIT_W + GAP
 COLUMNS = ROWS = 3
@@ -279,7 +282,7 @@ TRUNK_BOTTOM, TRUNK_TOP = -2.2, ARRAY_H + 4.3
 
 for column in range(COLUMNS):
     for row in range(ROWS):
-        unit(column * PITCH_X, row * UNIT_H)
+        unit(column * PITCH_X, row * UNIT_H, (column + row) % 2 == 1)
 
 for row in range(ROWS + 1):
     y = row * UNIT_H
