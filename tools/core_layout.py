@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Okavi converter core (okavi_core) drawn flat with gdstk: a 3 by 3 common-centroid
-array of converter units with the replica in the middle, the quad below it and the
-replica switches in the gap beside the replica."""
+"""Okavi converter core (okavi_core), drawn flat with gdstk: core_layout.py GDS"""
 
 import datetime
 import sys
@@ -218,8 +216,8 @@ def unit(x0, y0, swapped):
     s_x = [x for x, net in strips if net == "S"]
     gate_strap(gates, {"GP"}, top_contact, row_top, sa_x)
     for x in s_x:
-        half = [gate for gate in gates if gate[1] == "NTAIL" and abs(gate[0] - x) < 1.0]
-        gate_strap(half, {"NTAIL"}, top_contact, row_top, [x])
+        tail_half = [gate for gate in gates if gate[1] == "NTAIL" and abs(gate[0] - x) < 1.0]
+        gate_strap(tail_half, {"NTAIL"}, top_contact, row_top, [x])
     dn_x = [x for x, net in strips if net == "DN"]
     gate_strap(gates, {"GN"}, bottom_contact, row_bottom, dn_x)
     gate_ends(gates, {"GP", "NTAIL"}, row_bottom - 0.2, row_bottom)
@@ -385,7 +383,7 @@ for x, net in strips:
     via1(x, QUAD_BUSES[net])
 
 for net in ("DP", "DN"):
-    bus(DRAIN_JOINS[net], PITCH_X * 0 + UNIT_W / 2 - 1.5, (COLUMNS - 1) * PITCH_X + UNIT_W / 2 + 1.5)
+    bus(DRAIN_JOINS[net], UNIT_W / 2 - 1.5, (COLUMNS - 1) * PITCH_X + UNIT_W / 2 + 1.5)
 for net in ("LOP", "LON", "RFP", "RFN"):
     bus(QUAD_BUSES[net], quad_left - 0.3, quad_right + 0.3)
     label(net, "met2", quad_left, QUAD_BUSES[net])
