@@ -81,7 +81,7 @@ The twotone bench was run with the extracted core and the other four blocks from
 | ss_cold | -79.7 | -33.00 |
 | ff_hot | -79.4 | -31.18 |
 
-The specification's limit is -40 dBc. With the schematic core, `signoff sim signoff/okavi.toml twotone --corner tt --samples 0` gave -81.6 dBc at tt. One twotone run with the extracted core took 123 to 138 CPU seconds (tools/cputime.py), against 75 s with the schematic core at tt.
+The specification's limit is -40 dBc. With the schematic core, `signoff sim signoff/okavi.toml twotone --corner tt --samples 0` gave -81.6 dBc at tt. One twotone run with the extracted core took 93 to 102 CPU seconds in that run (tools/cputime.py), and 123 to 138 s in an earlier run of the same layout on a busier machine, against 75 s with the schematic core at tt.
 
 Capacitance attached to each port net in the extracted core, with coupling counted on both nets (from the same extraction), for the wire loads at the level above:
 
