@@ -24,14 +24,14 @@ test: python-deps seq
 	$(MAKE) --no-print-directory seq-test
 
 # the project's sign-off, every configuration in signoff/
-signoff: python-deps seq
+signoff: python-deps seq layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=gain CORNER=tt
-sim: python-deps seq
+sim: python-deps seq layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 # each block's shortest bench at the crossings between the locked corners, outside CI
@@ -48,7 +48,7 @@ crossings: python-deps seq
 
 # mismatch samples at every locked corner, outside CI: BENCH:SAMPLES
 MISMATCH_RUNS := gain:8 twotone:8 loop:8 lo_leak:30
-mismatch: python-deps seq
+mismatch: python-deps seq layout
 	@mkdir -p build/mismatch
 	@for run in $(MISMATCH_RUNS); do \
 	  bench=$${run%%:*}; samples=$${run##*:}; \
@@ -61,6 +61,15 @@ mismatch: python-deps seq
 	$(PYTHON) tools/corner_table.py build/mismatch/*.csv \
 	  --title "make mismatch ($(shell date -u +%Y-%m-%d))" > build/mismatch/table.md
 	@cat build/mismatch/table.md
+# the drawn converter core, and its picture for the block document
+.PHONY: layout layout-png
+layout:
+	@$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PIP) gdstk==1.0.2
+	@mkdir -p build/layout
+	$(PYTHON) tools/core_layout.py build/layout/okavi_core.gds
+
+layout-png: layout
+	$$PYTHON_EXE tools/layout_png.py build/layout/okavi_core.gds doc/blocks/okavi_core.png
 
 clean:
 	rm -rf build
