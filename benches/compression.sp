@@ -1,6 +1,7 @@
 * Okavi output 1 dB compression: single 5 MHz tone, level found by bisection
 .include $ROOT/cells/okavi_analog.sp
 .include $ROOT/benches/okavi_bench.sp
+.include $ROOT/benches/okavi_satprobe.sp
 .param tone=5meg
 * pin level in dBm; the filter's 500 ohm loses 5% into R2
 .param level=-26
@@ -10,6 +11,8 @@ vdd VDD 0 {vdd}
 vbbp bbsp 0 dc {vdd/2} sin({vdd/2} {side} {tone})
 vbbn bbsn 0 dc {vdd/2} sin({vdd/2} {-side} {tone})
 xfix bbsp bbsn BBP BBN RFP RFN VDD 0 okavi_fixture
+xsat_ma xfix.xdut.xcore.dp xfix.xdut.gp xfix.xdut.s 0 okavi_satprobe_unit
+xsat_mb xfix.xdut.xcore.dn xfix.xdut.gn xfix.xdut.s 0 okavi_satprobe_unit
 
 .control
 * bookkeeping lives in the const plot, because every tran and linearize makes a new current plot
@@ -31,12 +34,14 @@ while n < 7
   end
   alterparam level = $&level
   reset
-  save v(rfp) v(rfn) v(bbp) v(bbn) v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn) v(xfix.xdut.xcore.xu1.sa) v(xfix.xdut.xcore.xu1.sb) @m.xfix.xdut.xcore.xu1.xma.msky130_fd_pr__nfet_01v8[vdsat] @m.xfix.xdut.xcore.xu1.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+  save v(rfp) v(rfn) v(bbp) v(bbn)
+  save @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xsat_mb.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsat_mb.xm.msky130_fd_pr__nfet_01v8[vdsat]
   tran 10p 350n 150n 20p
 
   * least drain-to-saturation margin of a main unit
-  let vdsa = v(xfix.xdut.xcore.dp) - v(xfix.xdut.xcore.xu1.sa) - @m.xfix.xdut.xcore.xu1.xma.msky130_fd_pr__nfet_01v8[vdsat]
-  let vdsb = v(xfix.xdut.xcore.dn) - v(xfix.xdut.xcore.xu1.sb) - @m.xfix.xdut.xcore.xu1.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+  let vdsa = @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vdsat]
+  let vdsb = @m.xsat_mb.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xsat_mb.xm.msky130_fd_pr__nfet_01v8[vdsat]
   let margin = minimum(vdsa)
   if minimum(vdsb) lt margin
     let margin = minimum(vdsb)

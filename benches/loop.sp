@@ -18,16 +18,16 @@ xamp VDD 0 XP XN GPA GNA S VSREF VBN VBP AMPON okavi_amp
 xcore VDD 0 GP GN S NTAIL LOP LON RFP RFN YP YN okavi_core
 xfb VDD 0 BBP BBN XP XN YP YN AMPON okavi_fb
 xlodrv VDD 0 LOS LO_EN LOP LON okavi_lodrv
-cw_gpa GPA 0 20f
-cw_gna GNA 0 20f
-cw_gp GP 0 20f
-cw_gn GN 0 20f
+cw_gpa GPA 0 5f
+cw_gna GNA 0 5f
+cw_gp GP 0 5f
+cw_gn GN 0 5f
 cw_xp XP 0 10f
 cw_xn XN 0 10f
-cw_yp YP 0 20f
-cw_yn YN 0 20f
-cw_s S 0 40f
-cw_ntail NTAIL 0 50f
+cw_yp YP 0 10f
+cw_yn YN 0 10f
+cw_s S 0 10f
+cw_ntail NTAIL 0 20f
 xload RFP RFN VDD 0 okavi_rfload
 * LO held low, so the quad sits in one of its switching states
 rlos LOS 0 50

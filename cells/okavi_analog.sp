@@ -6,19 +6,21 @@ xcore VDD VSS GP GN S NTAIL LOP LON RFP RFN YP YN okavi_core
 xfb VDD VSS BBP BBN XP XN YP YN AMPON okavi_fb
 xlodrv VDD VSS LO LO_EN LOP LON okavi_lodrv
 
-* wire loads, 0.1 fF/um of metal over substrate
-cw_gp GP VSS 40f
-cw_gn GN VSS 40f
+* Wiring between the blocks, which no layout covers yet, at 0.1 fF/um of metal over substrate.
+* The drawn core's own wiring (about 140 fF on each gate line, 230 fF on S) comes with its
+* extracted netlist, so these are only the runs from the neighbouring blocks to its edge.
+cw_gp GP VSS 10f
+cw_gn GN VSS 10f
 cw_xp XP VSS 10f
 cw_xn XN VSS 10f
-cw_yp YP VSS 20f
-cw_yn YN VSS 20f
-cw_s S VSS 40f
-cw_ntail NTAIL VSS 50f
-cw_lop LOP VSS 30f
-cw_lon LON VSS 30f
-cw_rfp RFP VSS 60f
-cw_rfn RFN VSS 60f
+cw_yp YP VSS 10f
+cw_yn YN VSS 10f
+cw_s S VSS 10f
+cw_ntail NTAIL VSS 20f
+cw_lop LOP VSS 10f
+cw_lon LON VSS 10f
+cw_rfp RFP VSS 40f
+cw_rfn RFN VSS 40f
 cw_vsref VSREF VSS 10f
 cw_vbn VBN VSS 20f
 cw_vbp VBP VSS 20f
