@@ -4,7 +4,7 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/okavi.toml
 
-.PHONY: all python-deps gmid test signoff sim crossings mismatch clean
+.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch clean
 
 all: seq
 
@@ -33,6 +33,18 @@ signoff: python-deps seq layout
 # one bench at one corner while designing: make sim BENCH=gain CORNER=tt
 sim: python-deps seq layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# every bench of the models configuration on the schematic core, for the results table
+SCHEMATIC_BENCHES := bias lodrv gain twotone compression lo_leak loop top powerdown
+schematic: python-deps seq
+	@mkdir -p build/schematic
+	@for bench in $(SCHEMATIC_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --schematic > build/schematic/$$bench.log 2>&1 || exit 1; \
+	  cp build/signoff/okavi.sim.$$bench/spec/values.csv build/schematic/$$bench.csv || exit 1; \
+	done
+	$(PYTHON) tools/corner_table.py build/schematic/*.csv \
+	  --title "Schematic, make schematic ($(shell date -u +%Y-%m-%d))" > build/schematic/table.md
+	@cat build/schematic/table.md
 
 # each block's shortest bench at the crossings between the locked corners, outside CI
 CROSSING_BENCHES := bias lodrv loop gain twotone compression
