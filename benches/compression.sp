@@ -32,7 +32,8 @@ while n < 7
   alterparam level = $&level
   reset
   save v(rfp) v(rfn) v(bbp) v(bbn) v(xfix.xdut.xcore.dp) v(xfix.xdut.xcore.dn) v(xfix.xdut.xcore.xu1.sa) v(xfix.xdut.xcore.xu1.sb) @m.xfix.xdut.xcore.xu1.xma.msky130_fd_pr__nfet_01v8[vdsat] @m.xfix.xdut.xcore.xu1.xmb.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 10p 350n 150n 20p
+  tran 10p 250n 50n 50p
+  rusage time
 
   * least drain-to-saturation margin of a main unit
   let vdsa = v(xfix.xdut.xcore.dp) - v(xfix.xdut.xcore.xu1.sa) - @m.xfix.xdut.xcore.xu1.xma.msky130_fd_pr__nfet_01v8[vdsat]
@@ -79,6 +80,5 @@ let result = outs[$&best]
 let drain = margins[$&best]*1000
 echo "op1db_dbm = $&result"
 echo "drain_margin_mv = $&drain"
-rusage time
 .endc
 .end

@@ -11,7 +11,7 @@ xfix bbsp bbsn BBP BBN RFP RFN VDD 0 okavi_fixture
 set wr_vecnames
 set wr_singlescale
 save v(rfp) v(rfn)
-tran 10p 350n 0 20p
+tran 10p 50n 0 100p
 wrdata lo_leak.dat v(rfp) v(rfn)
 rusage time
 .endc

@@ -11,7 +11,7 @@ aseq_in [%vd(EN VSS) %vd(REF VSS)] [en_d ref_d] okavi_seq_adc
 * d_cosim maps the module's inputs (EN, REF) and outputs (bias_en, amp_en, lo_en, ready)
 * in declaration order. signoff replaces $ROOT with the project's root and links the file
 * into the run folder, because ngspice lowers the case of sim_args.
-* The output delay of 50 ps must stay above the bench's 20 ps step limit. An output that
+* The output delay of 50 ps must stay above the top bench's 40 ps step limit. An output that
 * lands further back than the delay in an accepted analog step forces ngspice to redo the
 * step, and a retry that falls before the Icarus time is a time reversal that the shim
 * cannot undo (seen with 1 ps). With 200 ps the LO enable edge stopped the run at

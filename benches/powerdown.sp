@@ -29,10 +29,10 @@ clon lon_alone 0 0.2p
 
 .control
 save i(vdd) i(vddlo)
-tran 50p 500n 0 50p
+tran 50p 300n 0 50p
 * whole REF periods after the first 100 ns
-meas tran idd avg i(vdd) from=100n to=500n
-meas tran idd_lo avg i(vddlo) from=100n to=500n
+meas tran idd avg i(vdd) from=100n to=300n
+meas tran idd_lo avg i(vddlo) from=100n to=300n
 let idd_ua = -idd*1e6
 let lodrv_ua = -idd_lo*1e6
 echo "idd_ua = $&idd_ua"

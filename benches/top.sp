@@ -9,8 +9,10 @@
 * EN rises off the REF edges and falls after the gain window. REF and EN edges are kept
 * off the LO edges, because an analog step rejected right after a d_cosim output event
 * makes ngspice back up behind the Icarus time, which the shim cannot follow.
+* EN falls 350 ns after READY, enough for the last 200 ns gain window, and the run ends
+* 300 ns later, when the tails have ramped down (about 200 ns at tt and ss_cold).
 .param ton=112n
-.param toff=2.7023u
+.param toff=1.6023u
 
 vdd VDD 0 {vdd}
 vbbp bbsp 0 dc {vdd/2} sin({vdd/2} {side} {tone})
@@ -31,7 +33,7 @@ xready READY 0 0 VDD VDD readyb sky130_fd_sc_hd__inv_1
 set wr_vecnames
 set wr_singlescale
 save v(rfp) v(rfn) v(bbp) v(bbn) v(en) v(ready) v(vdd) v(xdut.amp_en) v(xdut.lo_en) v(xdut.xanalog.lop) v(xdut.xanalog.lon)
-tran 20p 3.2u 0 20p
+tran 20p 1.9u 0 40p
 wrdata top.dat v(rfp) v(rfn) v(bbp) v(bbn) v(en) v(ready)
 
 * RF pins against VDD over the whole run, enable edges and EN falling included
