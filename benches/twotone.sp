@@ -15,7 +15,7 @@ xfix bbsp bbsn BBP BBN RFP RFN VDD 0 okavi_fixture
 set wr_vecnames
 set wr_singlescale
 save v(rfp) v(rfn) v(bbp) v(bbn)
-tran 10p 1050n 0 40p
+tran 10p 1050n 0 30p
 wrdata twotone.dat v(rfp) v(rfn) v(bbp) v(bbn)
 rusage time
 .endc
