@@ -14,7 +14,7 @@ xfix bbsp bbsn BBP BBN RFP RFN VDD 0 okavi_fixture
 set wr_vecnames
 set wr_singlescale
 save v(rfp) v(rfn) v(bbp) v(bbn) i(vdd) v(vdd) v(xfix.xdut.lop) v(xfix.xdut.lon)
-tran 10p 350n 0 50p
+tran 10p 350n 0 30p
 wrdata gain.dat v(rfp) v(rfn) v(bbp) v(bbn)
 meas tran idd avg i(vdd) from=150n to=350n
 let vsup = v(vdd)[0]
