@@ -58,11 +58,16 @@ on the transistor netlists in ``cells/``.
      - A full CI run was undercounted: the top bench at transistor level would take over an
        hour, and an extracted core with a device per finger would multiply every bench.
      - serious
-     - The top bench runs the sequencer's gate netlist under d_cosim, compression bisects in
-       six levels, lo_leak uses a 200 ns window. The core is not drawn yet.
-     - CPU time of every ngspice run in the CI log (``tools/cputime.py``). In the first CI
-       run the top bench took 213 to 229 s per corner and the whole sign-off about 11 minutes
-       on eight cores.
+     - The top bench runs the sequencer's gate netlist under d_cosim and stops 300 ns after
+       EN falls at 1.6 us, with a 40 ps step limit. Compression bisects in six levels over
+       250 ns records, and lo_leak takes a 20 ns window after 30 ns. The step limits are as
+       large as the figures of the 20 ps runs allow. The core is not drawn yet.
+     - CPU time of every ngspice run in the CI log (``tools/cputime.py``). The clean-clone CI
+       run printed 1218 s per corner for the top bench, 3387 s for lo_leak's 30 samples and
+       196 minutes in all, and it counted one level of seven in compression. With the
+       shorter runs, ``signoff sim`` on the schematic gives the top bench 88 to 90 s per
+       corner, and the schematic sign-off comes to about 21 CPU-minutes counted run by run
+       (see the note on CI time).
    * - DR-7
      - tt, 30 mismatch samples of lo_leak: offsets at X reach the quad at about 33 uA per mV,
        so the untrimmed feedthrough lands near -39 dBm at one sigma.

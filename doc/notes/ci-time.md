@@ -1,0 +1,74 @@
+# CI time of the okavi configuration
+
+A whole CI run must stay under 100 CPU-minutes, with no run over 15 minutes, once the drawn core, the okavi_core configuration, the Verilog-A model bench and the sequencer's flow are added. We aimed the schematic okavi configuration at about 40 CPU-minutes. Most of the old cost was simulated time that no figure used and a 20 ps step limit that no figure needed, so the benches now stop sooner and take larger steps where every figure stays where it was.
+
+## What the time figure is
+
+Each deck ends with `rusage time`, and `tools/cputime.py` reads the "Total analysis time" lines from every run.log under the build folders it is given. It prints a table of runs, a total per configuration and bench, the longest run and a grand total in CPU-minutes, and it fails when a folder holds no run.log:
+
+    python3 tools/cputime.py build/signoff/okavi build/signoff/okavi_core
+
+Two things about this figure were found while making the table below.
+
+- ngspice counts the analysis time again from zero at every `reset`. The compression deck resets before each of its seven levels, so its one line at the end held only the last level (22.9 s, for a run that took 179 s of user CPU under `/usr/bin/time` at tt). The deck now prints the time after each level, and `cputime.py` adds up the lines of a log. The 196 CPU-minutes of the clean-clone CI run therefore left out about six sevenths of compression.
+- In the ngspice build here the analysis time is wall-clock time. A small deck printed 1.52 s alone and 3.30 s while sharing its core with a busy process, for 2.26 s of user CPU. On a free core it equals the CPU time. This host was shared with other jobs while these runs were made, and the same run printed up to about 30% more at busy times (the old top bench at tt printed 214.5 s alone and 261.8 s next to another run).
+
+## Changes and their figures
+
+Every figure is from the schematic. Old runs used the tree before these changes, new runs the tree after them, and each used `signoff sim signoff/okavi.toml BENCH --corner CORNER --samples 0` with `--out` into its own folder, except where the table gives `--samples 2` (the first two mismatch samples at tt). CPU seconds are the analysis time of one run, from `tools/cputime.py`, except compression, whose old deck does not print them all (user CPU from `/usr/bin/time ngspice -b run.sp` in the run's folder).
+
+| bench | setting, old | setting, new | corner | figure, old | figure, new | CPU s, old | CPU s, new |
+|---|---|---|---|---|---|---|---|
+| gain | step limit 20 ps | 30 ps | tt | gain_db -6.1750, power_mw 8.6615, lo_cross_v 1.6359 | -6.1754, 8.6619, 1.6386 | 21.2 | 14.5 |
+| gain (`--samples 2`) | | | tt | gain_db -6.2112 to -6.2038, lo_cross_v 1.6339 to 1.6593 | -6.2117 to -6.2042, 1.6341 to 1.6507 | | 15.4 per sample |
+| twotone | 1150 ns at 20 ps, window from 150 ns | 1050 ns at 30 ps, window from 50 ns | tt | im3_dbc -81.571 | -81.869 | 66.5 | 46.7 |
+| twotone | | | ss_cold | -82.276 | -82.271 | 60.1 | 41.4 |
+| twotone | | | ff_hot | -79.527 | -79.374 | 57.4 | 38.6 |
+| twotone (`--samples 2`) | | | tt | -82.486 to -81.776 | -82.663 to -81.924 | | 38 to 51 per sample |
+| compression | 350 ns from 150 ns at 20 ps | 250 ns from 50 ns at 50 ps | tt | op1db_dbm -8.840, drain_margin_mv -6.6 | -8.869, -2.2 | 139 to 179 | 54 |
+| compression | | | ss_cold | -8.169, -144.9 | -8.171, -144.8 | | 43.5 |
+| lo_leak (`--samples 2`) | 350 ns at 20 ps, 200 ns window from 150 ns | 50 ns at 100 ps, 20 ns window from 30 ns | tt | lo_dbm -44.413 and -41.467 | -44.413 and -41.466 | 22.8 and 18.3 | 1.1 and 1.0 |
+| top | EN falls at 2.7023 us, 3.2 us at 20 ps | EN falls at 1.6023 us, 1.9 us at 40 ps | tt | rf_peak_v 0.27503, wake_us 1.14, gain_db -6.1753, quad_hold_drop_mv 0.428 | 0.27495, 1.14, -6.1751, 0.43 | 214.5 | 89.5 |
+| top | | | ss_cold | 0.24593, 1.14, -7.0280, 0.586 | 0.24472, 1.14, -7.0294, 0.582 | 286.4 | 88.0 |
+| powerdown | 500 ns, average from 100 to 500 ns | 300 ns, average from 100 to 300 ns | ff_hot | idd_ua 0.18093, lodrv_idd_ua 0.00020 | 0.18094, 0.00021 | 66.8 | 34.1 |
+| powerdown | | | tt | -0.0059 (as printed) | -0.0058 | 63.7 | 36.9 |
+
+The bias, lodrv and loop benches were not changed (3.0 to 3.4 s, 3.2 to 4.5 s and 0.3 to 0.5 s a corner). The nominal lo_dbm at tt is -269 dBm, because only mismatch makes feedthrough, so lo_leak was compared on samples.
+
+Step limits that failed the comparison were left out. With 40 ps the two-tone IM3 was -81.916 dBc at tt and -82.329 dBc at ss_cold, both close, but -81.201 dBc at ff_hot, 1.7 dB from the 20 ps figure. With 50 ps it was -83.454 dBc at tt. The IM3 products sit near -114 dBm, 82 dB under the tones, so they are close to what the integration can resolve and move first. With 50 ps in the gain bench, gain_db held (-6.1769) but lo_cross_v moved by 17 mV in one sample, and 100 ps in powerdown moved idd_ua to 0.1741 uA. We also checked the shorter windows on the old 20 ps records with `tools/spectrum.py`. IM3 at tt was the same within 0.02 dB for window starts of 30, 50, 100 and 150 ns, and lo_dbm was within 0.003 dB for a 20 ns window starting anywhere from 20 ns, and within 0.03 dB for a 10 ns window at 10 ns.
+
+## The top bench
+
+At the old 20 ps limit, the top bench cost 1.23 ms per accepted time point and the gain bench 1.04 ms (214.5 s for 175101 points against 19.0 s for 18346, both run alone). The sequencer under d_cosim, the kit buffers and the READY inverter therefore add about a fifth per step. The rest was the number of steps, because 3.2 us at 20 ps is at least 160000 of them, and every step was at the limit.
+
+EN now falls at 1.6023 us, 22 REF periods (220 LO periods) earlier than before, so its edge keeps the same place against the REF and LO edges. READY rises at 1.252 us at every corner, so the last 200 ns gain window runs from 141 to 341 ns after READY. On the old records the gain was within 0.003 dB of its final value from 50 ns after READY, at tt and at ss_cold. The run ends 298 ns after EN falls. In the new runs both RF pins were within 0.04 mV of VDD from 200 ns after EN falling at all three corners, so the ramp-down of the tails is inside the run. rf_peak_v is set at the LO enable (1.058 us) at tt and ff_hot, and 2.8 ns after EN falls at ss_cold.
+
+The 40 ps limit stays below the 50 ps output delay of the d_cosim model, which the note "Top bench voided by the d_cosim handshake" requires. With it the top wrote 59109 points in 1.9 us. From LO enable to EN falling the median step was 29 ps, set by the LO edges, and elsewhere it sat at the limit. A limit above the output delay was not tried.
+
+## Compression
+
+The bisection still takes seven levels (-26 dBm, then six steps between -16 and 8 dBm), because every level decides the next, and a different set of levels moves op1db by up to the step. The second level is always -4 dBm and was uncompressed at every corner, so starting from it would save a seventh. We left it, because a design that compressed there would report the -26 dBm output as op1db rather than search lower. The window must stay 200 ns, one period of the 5 MHz tone.
+
+## Estimate of a whole CI run
+
+The estimate below counts the runs of the current configuration at the times measured here with the new settings. It assumes that a row with samples runs its tt samples and the nominal tt run, and that a fault reruns its bench at the three corners without samples.
+
+| run | runs | s per run | s |
+|---|---|---|---|
+| gain (tt, 8 samples at tt, ss_cold, ff_hot) | 11 | 15 | 165 |
+| twotone (likewise) | 11 | 45 | 495 |
+| lo_leak (30 samples at tt, ss_cold, ff_hot) | 32 | 1.1 | 35 |
+| compression | 3 | 42 to 49 | 134 |
+| top | 3 | 88 to 90 | 270 |
+| powerdown | 3 | 31 to 37 | 102 |
+| bias, lodrv, loop | 9 | 0.3 to 4.5 | 22 |
+| fault bias_startup (bias) | 3 | 3.1 | 9 |
+| fault main_unit_on_replica (gain) | 3 | 15 | 45 |
+| seq_bench and fault ready_with_lo_en | 2 | Icarus, not counted | |
+| schematic okavi configuration | | | 1277 (21 min) |
+
+The same count with the old settings comes to about 3140 s (52 min), with compression taken from its user CPU.
+
+For the later parts we assume that the extracted core makes every run that contains it twice as slow, the upper end of the expected 1.5 to 2. That is every bench but bias and lodrv (the loop bench opens the loop but holds the core), so the okavi configuration would take about 2520 s (42 min). The okavi_core configuration adds the twotone bench at three corners at the same slowdown, about 270 s (4.5 min). The model bench should add well under a minute, since a 20 us two-tone record of a throw-away Verilog-A model took about 2 s on this machine. The stock flow took 1.5 to 3 minutes on four threads for a throw-away sequencer of the same size, so we allow 12 CPU-minutes for the sequencer's flow. The whole CI run would then be about 59 CPU-minutes, and the longest run the top bench on the extracted core, about 3 minutes.
+
+The clean-clone CI run printed 1218 s for a top run that printed 214.5 s here, and 3387 s for 30 lo_leak samples that printed about 20 s each here, both about 5.7 times longer. Because the printed figure is wall-clock time, this is most likely that host running more ngspice jobs than it had free cores, but it was not measured there. If a host really is that much slower per run, the estimate above grows by the same factor. The largest single item is now the twotone bench with its samples (495 s), and after the core is drawn the twotone runs of both configurations will be about a third of the total.
