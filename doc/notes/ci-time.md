@@ -15,23 +15,24 @@ Two things about this figure were found while making the table below.
 
 ## Changes and their figures
 
-Every figure is from the schematic. Old runs used the tree before these changes, new runs the tree after them, and each used `signoff sim signoff/okavi.toml BENCH --corner CORNER --samples 0` with `--out` into its own folder, except where the table gives `--samples 2` (the first two mismatch samples at tt). CPU seconds are the analysis time of one run, from `tools/cputime.py`, except compression, whose old deck does not print them all (user CPU from `/usr/bin/time ngspice -b run.sp` in the run's folder).
+Every figure is from the schematic. Old runs used the tree before these changes and new runs the tree after them, each with the command in the last column and `--out` into a folder of its own. `--samples 2` runs the first two mismatch samples at tt and the nominal tt run. CPU seconds are the analysis time of one run, from `tools/cputime.py`, except compression, whose old deck does not print them all (user CPU from `/usr/bin/time ngspice -b run.sp` in the run's folder).
 
-| bench | setting, old | setting, new | corner | figure, old | figure, new | CPU s, old | CPU s, new |
-|---|---|---|---|---|---|---|---|
-| gain | step limit 20 ps | 30 ps | tt | gain_db -6.1750, power_mw 8.6615, lo_cross_v 1.6359 | -6.1754, 8.6619, 1.6386 | 21.2 | 14.5 |
-| gain (`--samples 2`) | | | tt | gain_db -6.2112 to -6.2038, lo_cross_v 1.6339 to 1.6593 | -6.2117 to -6.2042, 1.6341 to 1.6507 | | 15.4 per sample |
-| twotone | 1150 ns at 20 ps, window from 150 ns | 1050 ns at 30 ps, window from 50 ns | tt | im3_dbc -81.571 | -81.869 | 66.5 | 46.7 |
-| twotone | | | ss_cold | -82.276 | -82.271 | 60.1 | 41.4 |
-| twotone | | | ff_hot | -79.527 | -79.374 | 57.4 | 38.6 |
-| twotone (`--samples 2`) | | | tt | -82.486 to -81.776 | -82.663 to -81.924 | | 38 to 51 per sample |
-| compression | 350 ns from 150 ns at 20 ps | 250 ns from 50 ns at 50 ps | tt | op1db_dbm -8.840, drain_margin_mv -6.6 | -8.869, -2.2 | 139 to 179 | 54 |
-| compression | | | ss_cold | -8.169, -144.9 | -8.171, -144.8 | | 43.5 |
-| lo_leak (`--samples 2`) | 350 ns at 20 ps, 200 ns window from 150 ns | 50 ns at 100 ps, 20 ns window from 30 ns | tt | lo_dbm -44.413 and -41.467 | -44.413 and -41.466 | 22.8 and 18.3 | 1.1 and 1.0 |
-| top | EN falls at 2.7023 us, 3.2 us at 20 ps | EN falls at 1.6023 us, 1.9 us at 40 ps | tt | rf_peak_v 0.27503, wake_us 1.14, gain_db -6.1753, quad_hold_drop_mv 0.428 | 0.27495, 1.14, -6.1751, 0.43 | 214.5 | 89.5 |
-| top | | | ss_cold | 0.24593, 1.14, -7.0280, 0.586 | 0.24472, 1.14, -7.0294, 0.582 | 286.4 | 88.0 |
-| powerdown | 500 ns, average from 100 to 500 ns | 300 ns, average from 100 to 300 ns | ff_hot | idd_ua 0.18093, lodrv_idd_ua 0.00020 | 0.18094, 0.00021 | 66.8 | 34.1 |
-| powerdown | | | tt | -0.0059 (as printed) | -0.0058 | 63.7 | 36.9 |
+| bench | setting, old | setting, new | corner | figure, old | figure, new | CPU s, old | CPU s, new | command |
+|---|---|---|---|---|---|---|---|---|
+| gain | step limit 20 ps | 30 ps | tt | gain_db -6.1750, power_mw 8.6615, lo_cross_v 1.6359 | -6.1754, 8.6619, 1.6386 | 21.2 | 14.5 | `signoff sim signoff/okavi.toml gain --corner tt --samples 2` |
+| gain (`--samples 2`) | | | tt | gain_db -6.2112 to -6.2038, lo_cross_v 1.6339 to 1.6593 | -6.2117 to -6.2042, 1.6341 to 1.6507 | | 15.4 per sample | `signoff sim signoff/okavi.toml gain --corner tt --samples 2` |
+| twotone | 1150 ns at 20 ps, window from 150 ns | 1050 ns at 30 ps, window from 50 ns | tt | im3_dbc -81.571 | -81.869 | 66.5 | 46.7 | `signoff sim signoff/okavi.toml twotone --corner tt --samples 0` |
+| twotone | | | ss_cold | -82.276 | -82.271 | 60.1 | 41.4 | `signoff sim signoff/okavi.toml twotone --corner ss_cold --samples 0` |
+| twotone | | | ff_hot | -79.527 | -79.374 | 57.4 | 38.6 | `signoff sim signoff/okavi.toml twotone --corner ff_hot --samples 0` |
+| twotone (`--samples 2`) | | | tt | -82.486 to -81.776 | -82.663 to -81.924 | | 38 to 51 per sample | `signoff sim signoff/okavi.toml twotone --corner tt --samples 2` |
+| compression | 350 ns from 150 ns at 20 ps | 250 ns from 50 ns at 50 ps | tt | op1db_dbm -8.840, drain_margin_mv -6.6 | -8.869, -2.2 | 139 to 179 | 54 | `signoff sim signoff/okavi.toml compression --corner tt --samples 0` |
+| compression | | | ss_cold | -8.169, -144.9 | -8.171, -144.8 | | 43.5 | `signoff sim signoff/okavi.toml compression --corner ss_cold --samples 0` |
+| lo_leak (`--samples 2`) | 350 ns at 20 ps, 200 ns window from 150 ns | 50 ns at 100 ps, 20 ns window from 30 ns | tt | lo_dbm -44.413 and -41.467 | -44.413 and -41.466 | 22.8 and 18.3 | 1.1 and 1.0 | `signoff sim signoff/okavi.toml lo_leak --corner tt --samples 2` |
+| top | EN falls at 2.7023 us, 3.2 us at 20 ps | EN falls at 1.6023 us, 1.9 us at 40 ps | tt | rf_peak_v 0.27503, wake_us 1.14, gain_db -6.1753, quad_hold_drop_mv 0.428 | 0.27495, 1.14, -6.1751, 0.43 | 214.5 | 89.5 | `signoff sim signoff/okavi.toml top --corner tt --samples 0` |
+| top | | | ss_cold | 0.24593, 1.14, -7.0280, 0.586 | 0.24472, 1.14, -7.0294, 0.582 | 286.4 | 88.0 | `signoff sim signoff/okavi.toml top --corner ss_cold --samples 0` |
+| top | | | ff_hot | 0.27673, 1.14, -5.1260, 0.269 | 0.27670, 1.14, -5.1260, 0.268 | 308.7 | 90.2 | `signoff sim signoff/okavi.toml top --corner ff_hot --samples 0` |
+| powerdown | 500 ns, average from 100 to 500 ns | 300 ns, average from 100 to 300 ns | ff_hot | idd_ua 0.18093, lodrv_idd_ua 0.00020 | 0.18094, 0.00021 | 66.8 | 34.1 | `signoff sim signoff/okavi.toml powerdown --corner ff_hot --samples 0` |
+| powerdown | | | tt | -0.0059 (as printed) | -0.0058 | 63.7 | 36.9 | `signoff sim signoff/okavi.toml powerdown --corner tt --samples 0` |
 
 The bias, lodrv and loop benches were not changed (3.0 to 3.4 s, 3.2 to 4.5 s and 0.3 to 0.5 s a corner). The nominal lo_dbm at tt is -269 dBm, because only mismatch makes feedthrough, so lo_leak was compared on samples.
 
@@ -67,7 +68,7 @@ The estimate below counts the runs of the current configuration at the times mea
 | seq_bench and fault ready_with_lo_en | 2 | Icarus, not counted | |
 | schematic okavi configuration | | | 1277 (21 min) |
 
-The same count with the old settings comes to about 3140 s (52 min), with compression taken from its user CPU.
+A second pass of the new gain, twotone, compression and powerdown decks at tt, made while an old top run shared the host, printed 19.2, 54.9, 57.7 and 42.3 s, so the total can read up to about a quarter higher at busy times. The same count with the old settings comes to about 3140 s (52 min), with compression taken from its user CPU.
 
 For the later parts we assume that the extracted core makes every run that contains it twice as slow, the upper end of the expected 1.5 to 2. That is every bench but bias and lodrv (the loop bench opens the loop but holds the core), so the okavi configuration would take about 2520 s (42 min). The okavi_core configuration adds the twotone bench at three corners at the same slowdown, about 270 s (4.5 min). The model bench should add well under a minute, since a 20 us two-tone record of a throw-away Verilog-A model took about 2 s on this machine. The stock flow took 1.5 to 3 minutes on four threads for a throw-away sequencer of the same size, so we allow 12 CPU-minutes for the sequencer's flow. The whole CI run would then be about 59 CPU-minutes, and the longest run the top bench on the extracted core, about 3 minutes.
 
