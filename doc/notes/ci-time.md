@@ -1,6 +1,6 @@
 # CI time of the okavi configuration
 
-A whole CI run must stay under 100 CPU-minutes, with no run over 15 minutes, once the drawn core, the okavi_core configuration, the Verilog-A model bench and the sequencer's flow are added. We aimed the schematic okavi configuration at about 40 CPU-minutes. Most of the old cost was simulated time that no figure used and a 20 ps step limit that no figure needed, so the benches now stop sooner and take larger steps where every figure stays where it was.
+A whole CI run must stay under 100 CPU-minutes, with no run over 15 minutes, once the drawn core, the okavi_core configuration, the Verilog-A model bench and the sequencer's flow are added. We aimed the schematic okavi configuration at about 40 CPU-minutes. Most of the old cost was simulated time that no figure used and a 20 ps step limit that most figures did not need, so the benches now stop sooner and take larger steps where every figure stays where it was.
 
 ## What the time figure is
 
@@ -36,7 +36,7 @@ Every figure is from the schematic. Old runs used the tree before these changes 
 
 The bias, lodrv and loop benches were not changed (3.0 to 3.4 s, 3.2 to 4.5 s and 0.3 to 0.5 s a corner). The nominal lo_dbm at tt is -269 dBm, because only mismatch makes feedthrough, so lo_leak was compared on samples.
 
-Step limits that failed the comparison were left out. With 40 ps the two-tone IM3 was -81.916 dBc at tt and -82.329 dBc at ss_cold, both close, but -81.201 dBc at ff_hot, 1.7 dB from the 20 ps figure. With 50 ps it was -83.454 dBc at tt. The IM3 products sit near -114 dBm, 82 dB under the tones, so they are close to what the integration can resolve and move first. With 50 ps in the gain bench, gain_db held (-6.1769) but lo_cross_v moved by 17 mV in one sample, and 100 ps in powerdown moved idd_ua to 0.1741 uA. We also checked the shorter windows on the old 20 ps records with `tools/spectrum.py`. IM3 at tt was the same within 0.02 dB for window starts of 30, 50, 100 and 150 ns, and lo_dbm was within 0.003 dB for a 20 ns window starting anywhere from 20 ns, and within 0.03 dB for a 10 ns window at 10 ns.
+Step limits that failed the comparison were left out. With 40 ps the two-tone IM3 was -81.916 dBc at tt and -82.329 dBc at ss_cold, both close, but -81.201 dBc at ff_hot, 1.7 dB from the 20 ps figure. With 50 ps it was -83.454 dBc at tt. The IM3 products sit near -114 dBm, 82 dB under the tones, so they are close to what the integration can resolve and move first. With 50 ps in the gain bench, gain_db held (-6.1769) but lo_cross_v moved by 17 mV in one sample, and 100 ps in powerdown moved idd_ua to 0.1741 uA. We also checked the shorter windows on the old 20 ps records with `tools/spectrum.py`. IM3 at tt was the same within 0.02 dB for window starts of 30, 50, 100 and 150 ns, and lo_dbm was within about 0.003 dB for a 20 ns window starting anywhere from 20 ns, and within 0.03 dB for a 10 ns window at 10 ns.
 
 ## The top bench
 
@@ -44,7 +44,7 @@ At the old 20 ps limit, the top bench cost 1.23 ms per accepted time point and t
 
 EN now falls at 1.6023 us, 22 REF periods (220 LO periods) earlier than before, so its edge keeps the same place against the REF and LO edges. READY rises at 1.252 us at every corner, so the last 200 ns gain window runs from 141 to 341 ns after READY. On the old records the gain was within 0.003 dB of its final value from 50 ns after READY, at tt and at ss_cold. The run ends 298 ns after EN falls. In the new runs both RF pins were within 0.04 mV of VDD from 200 ns after EN falling at all three corners, so the ramp-down of the tails is inside the run. rf_peak_v is set at the LO enable (1.058 us) at tt and ff_hot, and 2.8 ns after EN falls at ss_cold.
 
-The 40 ps limit stays below the 50 ps output delay of the d_cosim model, which the note "Top bench voided by the d_cosim handshake" requires. With it the top wrote 59109 points in 1.9 us. From LO enable to EN falling the median step was 29 ps, set by the LO edges, and elsewhere it sat at the limit. A limit above the output delay was not tried.
+The 40 ps limit stays below the 50 ps output delay of the d_cosim model, which the note "Top bench voided by the d_cosim handshake" requires. With it the top wrote 59109 points in 1.9 us. From LO enable to EN falling the median step was 29 ps, set by the LO edges, and elsewhere it sat at the limit. A limit above the output delay was not tried. The bench's time-out (minutes in signoff/okavi.toml) is now 15, the longest that one CI run may take, in place of 40.
 
 ## Compression
 
@@ -70,6 +70,6 @@ The estimate below counts the runs of the current configuration at the times mea
 
 A second pass of the new gain, twotone, compression and powerdown decks at tt, made while an old top run shared the host, printed 19.2, 54.9, 57.7 and 42.3 s, so the total can read up to about a quarter higher at busy times. The same count with the old settings comes to about 3140 s (52 min), with compression taken from its user CPU.
 
-For the later parts we assume that the extracted core makes every run that contains it twice as slow, the upper end of the expected 1.5 to 2. That is every bench but bias and lodrv (the loop bench opens the loop but holds the core), so the okavi configuration would take about 2520 s (42 min). The okavi_core configuration adds the twotone bench at three corners at the same slowdown, about 270 s (4.5 min). The model bench should add well under a minute, since a 20 us two-tone record of a throw-away Verilog-A model took about 2 s on this machine. The stock flow took 1.5 to 3 minutes on four threads for a throw-away sequencer of the same size, so we allow 12 CPU-minutes for the sequencer's flow. The whole CI run would then be about 59 CPU-minutes, and the longest run the top bench on the extracted core, about 3 minutes.
+For the later parts we assume that the extracted core makes every run that contains it twice as slow, the upper end of the expected 1.5 to 2. That is every bench but bias and lodrv (the loop bench holds the core too), so the okavi configuration would take about 2520 s (42 min). The okavi_core configuration adds the twotone bench at three corners at the same slowdown, about 270 s (4.5 min). The model bench should add well under a minute, since a 20 us two-tone record of a throw-away Verilog-A model took about 2 s on this machine. The stock flow took 1.5 to 3 minutes on four threads for a throw-away sequencer of the same size, so we allow 12 CPU-minutes for the sequencer's flow. The whole CI run would then be about 59 CPU-minutes, and the longest run the top bench on the extracted core, about 3 minutes.
 
 The clean-clone CI run printed 1218 s for a top run that printed 214.5 s here, and 3387 s for 30 lo_leak samples that printed about 20 s each here, both about 5.7 times longer. Because the printed figure is wall-clock time, this is most likely that host running more ngspice jobs than it had free cores, but it was not measured there. If a host really is that much slower per run, the estimate above grows by the same factor. The largest single item is now the twotone bench with its samples (495 s), and after the core is drawn the twotone runs of both configurations will be about a third of the total.
