@@ -37,7 +37,8 @@ while n < 7
   save v(rfp) v(rfn) v(bbp) v(bbn)
   save @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xsat_mb.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsat_mb.xm.msky130_fd_pr__nfet_01v8[vdsat]
-  tran 10p 350n 150n 20p
+  tran 10p 250n 50n 50p
+  rusage time
 
   * least drain-to-saturation margin of a main unit
   let vdsa = @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xsat_ma.xm.msky130_fd_pr__nfet_01v8[vdsat]
@@ -84,6 +85,5 @@ let result = outs[$&best]
 let drain = margins[$&best]*1000
 echo "op1db_dbm = $&result"
 echo "drain_margin_mv = $&drain"
-rusage time
 .endc
 .end

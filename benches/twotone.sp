@@ -44,12 +44,12 @@ save @m.xfix.xdut.xamp.xpc1.msky130_fd_pr__pfet_01v8[vds] @m.xfix.xdut.xamp.xpc1
 save @m.xfix.xdut.xamp.xpc2.msky130_fd_pr__pfet_01v8[vds] @m.xfix.xdut.xamp.xpc2.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xfix.xdut.xamp.xnc1.msky130_fd_pr__nfet_01v8[vds] @m.xfix.xdut.xamp.xnc1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xfix.xdut.xamp.xnc2.msky130_fd_pr__nfet_01v8[vds] @m.xfix.xdut.xamp.xnc2.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 1150n 0 20p
+tran 10p 1050n 0 30p
 wrdata twotone.dat v(rfp) v(rfn) v(bbp) v(bbn)
 
 * least saturation margin after the start-up, in mV
 * A quad switch counts only while its gate is the higher of the two, when it carries the current.
-let settled = time ge 150e-9
+let settled = time ge 50e-9
 let lop_high = settled * (v(xfix.xdut.lop) ge v(xfix.xdut.lon))
 let lon_high = settled * (v(xfix.xdut.lon) gt v(xfix.xdut.lop))
 
