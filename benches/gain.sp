@@ -14,6 +14,7 @@ xfix bbsp bbsn BBP BBN RFP RFN VDD 0 okavi_fixture
 set wr_vecnames
 set wr_singlescale
 save v(rfp) v(rfn) v(bbp) v(bbn) i(vdd) v(vdd) v(xfix.xdut.lop) v(xfix.xdut.lon)
+save v(xfix.xdut.s) v(xfix.xdut.vsref) @m.xfix.xdut.xcore.xu1.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xfix.xdut.xcore.xu1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 350n 0 20p
 wrdata gain.dat v(rfp) v(rfn) v(bbp) v(bbn)
 meas tran idd avg i(vdd) from=150n to=350n
@@ -42,6 +43,23 @@ end
 if found = 8
   echo "lo_cross_v = $&lowest"
 end
+
+* S against VSREF, and the tails' saturation margin
+let s_diff = v(xfix.xdut.s) - v(xfix.xdut.vsref)
+let s_err = 1
+meas tran s_err avg s_diff from=150n to=350n
+if abs(s_err) lt 1
+  let s_vsref_mv = s_err * 1e3
+  echo "s_vsref_mv = $&s_vsref_mv"
+end
+let tail_sat = @m.xfix.xdut.xcore.xu1.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xfix.xdut.xcore.xu1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_min = -10
+meas tran tail_min min tail_sat from=150n to=350n
+if tail_min gt -10
+  let tail_margin_mv = tail_min * 1e3
+  echo "tail_margin_mv = $&tail_margin_mv"
+end
+
 rusage time
 .endc
 .end
