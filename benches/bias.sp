@@ -40,9 +40,8 @@ Vpu pu 0 {vdd-0.6}
 Xpu pu vbp vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpl 0 vbp vddl vddl sky130_fd_pr__pfet_01v8 w=156 l=1 ad=45.24 as=45.24 pd=312.58 ps=312.58
 
-* CMFB gate pair on VSREF
-Xc1 vddl vsref s 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2 vddl vsref s 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CMFB reference input on VSREF
+Xc1 0 vsref vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * AMPON fan-out, about 60 fF
 Xa1 ao ampon 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -90,6 +89,8 @@ if ifin gt 0
   let ibp_ua = ipfin * 1e6
   echo "ibp_ua = $&ibp_ua"
 end
+* The margin takes S = VSREF, which amplifier A's CMFB holds to a few mV. The
+* gain bench prints the margin with the real S (tail_margin_mv).
 if vsr gt 0
   echo "vsref_v = $&vsr"
   echo "tail_vdsat_v = $&vds"
