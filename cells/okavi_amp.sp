@@ -25,22 +25,23 @@ xns1 NBN VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 xns2 NBP VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CMFB amplifier: PMOS pair compares S with VSREF near 0.25 V
-* L=0.15 leaves the tail room at ss_cold
-xpct CT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcs VCS S CT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcr VCM VSREF CT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair's offset moves S directly, so it is large (about 4 mV sigma at tt).
+* One VBP unit keeps VSG low, so the tail stays saturated at ss_cold.
+xpct CT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcs VCS S CT VDD sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcr VCM VSREF CT VDD sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* mirror load at the sinks' density, so VCM sits near VCS and the load adds little offset
+* mirror load near the sinks' current per square, so VCM sits near VCS
 * The pair no longer feeds diodes, because then the sinks' need set its split and S sat
 * 60 to 110 mV below VSREF.
-xnd1 VCS VCS VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
-xnd2 VCM VCS VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xnd1 VCS VCS VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.7 as=0.7 pd=5.38 ps=5.38
+xnd2 VCM VCS VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
-* Miller capacitors around the sinks, 200 fF each
-* They set the common-mode crossover near 16 MHz at tt. Larger ones load GP and GN and
-* cost differential loop gain; 130 fF left 70 degrees of common-mode margin.
-xcc1 GN VCM sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcc2 GP VCM sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Miller capacitors around the sinks, 290 fF each
+* They set the common-mode crossover near 15 MHz at tt. Larger ones load GP and GN and
+* cost differential loop gain.
+xcc1 GN VCM sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcc2 GP VCM sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * cascode bias: dense diodes put the current sources about one VDSAT into saturation
 xnbp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
