@@ -74,14 +74,14 @@ XDH up_n on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd
 * VSREF must track the tail VDSAT, which moves with process and temperature but not
 * with the resistor corner. A long diode at seven times the tail's current per square
 * drives a follower at the tail's own density, so the difference of their VGS sets
-* VSREF 50 to 110 mV above the tail VDSAT at every corner.
+* VSREF about 50 to 115 mV above the tail VDSAT at every corner.
 XRC rc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ copy of IBIAS; narrower copies ran 10 to 30% low
 XRS rp on rc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable, small drop
 XRP1 rp rp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low VSG leaves headroom at ss_cold
 XRP2 vsd rp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to XRP1
 XRH rp on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ mirror off in power-down
 XVH vsd on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ follower off in power-down; left floating it leaked 16 nA at ff_hot
-XVD vsd vsd VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=5.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ its length sets the margin, 50 to 110 mV over the corners
+XVD vsd vsd VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=5.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ its length sets the margin, about 50 to 115 mV over the corners
 XVF VDD vsd VSREF VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail density
 XVS VSREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ copy of IBIAS; holds VSREF at VSS in power-down
 

@@ -1,6 +1,6 @@
 # okavi_bias design
 
-The bias block has three parts. A beta multiplier with K = 4 makes VBN and VBP for amplifier A. Its NMOS diode is one W = 2, L = 1 unit and its PMOS diode one W = 4, L = 1 unit, so a unit of amplifier A copies the 10 uA branch current at tt. The source resistor is an 8.7 kohm res_high_po, which sets gm = 1/R for the NMOS unit and keeps the loop bandwidth steady while the current itself moves with mobility and sheet resistance. IBIAS feeds a diode of W = 3.2, L = 0.8 (one twenty-fifth of a tail unit) that stays connected in power-down. NTAIL reaches that diode through a pass gate and a 15 kohm resistor while AMP_EN is high, and a long NMOS (W = 0.42, L = 4) pulls it down when AMP_EN is low. VSREF is a quarter of IBIAS, mirrored once through a PMOS pair, into a 54 kohm res_high_po.
+The bias block has three parts. A beta multiplier with K = 4 makes VBN and VBP for amplifier A. Its NMOS diode is one W = 2, L = 1 unit and its PMOS diode one W = 4, L = 1 unit, so a unit of amplifier A copies the 10 uA branch current at tt. The source resistor is an 8.7 kohm res_high_po, which sets gm = 1/R for the NMOS unit and keeps the loop bandwidth steady while the current itself moves with mobility and sheet resistance. IBIAS feeds a diode of W = 3.2, L = 0.8 (one twenty-fifth of a tail unit) that stays connected in power-down. NTAIL reaches that diode through a pass gate and a 15 kohm resistor while AMP_EN is high, and a long NMOS (W = 0.42, L = 4) pulls it down when AMP_EN is low. VSREF is the difference of two VGS. A copy of IBIAS, mirrored once through a PMOS pair, feeds a long NMOS diode (W = 3.2, L = 5.5), and a follower (W = 3.2, L = 0.8) on a second copy of IBIAS runs at the tails' current per square with its source at VSREF. VSREF therefore tracks the tail VDSAT over process and temperature and does not move with the resistor corner. The diode's length sets the margin.
 
 AMPON is AMP_EN or "tail line still up". A copy of one twenty-fifth of a tail unit (XDN) on NTAIL pulls against a 0.6 uA PMOS fed from VBP, and the beta multiplier runs while BIAS_EN or AMPON is high. When EN falls, AMPON therefore holds until the tails carry about 1% of their current, and only then does the multiplier turn off.
 
@@ -14,24 +14,24 @@ Schematic, bias testbench, at the three corners of the specification:
 |---|---|---|---|---|
 | start_ns | 143 | 157 | 131 | at most 400 |
 | ibias_ua (VBN unit) | 10.15 | 6.65 | 14.88 | 10 +/- 1 at tt |
-| vsref_v | 0.250 | 0.213 | 0.272 | under 0.35 |
+| vsref_v | 0.266 | 0.201 | 0.321 | under 0.35 |
 | tail VDSAT, V | 0.181 | 0.145 | 0.207 | |
-| VSREF margin over VDSAT, mV | 70 | 68 | 64 | at least 50 |
+| VSREF margin over VDSAT, mV | 86 | 55 | 114 | at least 50 |
 | nine tails, mA | 4.56 | 4.64 | 4.40 | 4.5 |
 | ntail_v | 0.792 | 0.829 | 0.758 | |
 | ntail_rise_ns | 136 | 161 | 135 | 50 to 200 |
 | ntail_fall_ns | 214 | 209 | 219 | |
-| vsref_settle_ns | 308 | 374 | 295 | inside the 400 ns amplifier slot |
+| vsref_settle_ns | 271 | 305 | 264 | inside the 400 ns amplifier slot |
 | ampon_hold_ns | 83 | 85 | 81 | |
 | tail_off_pct | 0.85 | 0.48 | 1.57 | under about 2 |
-| idd_ua | 31.8 | 22.2 | 44.1 | 100 at tt |
-| idd_off_ua | 0.00005 | 0.00005 | 0.0002 | 0.1 at ff_hot |
+| idd_ua | 80.7 | 70.0 | 93.2 | 100 at tt |
+| idd_off_ua | 0.00006 | 0.00005 | 0.0002 | 0.1 at ff_hot |
 
-These come from `signoff sim signoff/okavi.toml bias --corner CORNER` with the tails at W = 80, L = 0.8. At tt the 32 uA split as 20.7 uA in the multiplier, 9.8 uA in the VSREF mirror, 1.4 uA in the start-up pull-up and 0.6 uA in the detector.
+These come from `signoff sim signoff/okavi.toml bias --corner CORNER --samples 0` with the tails at W = 80, L = 0.8. At tt the 81 uA split as 20.7 uA in the multiplier, about 58 uA in the three VSREF branches, 1.4 uA in the start-up pull-up and 0.6 uA in the detector. The margin row takes S = VSREF, which amplifier A's common-mode loop holds to within 1 mV. The gain bench prints the margin with the real S (tail_margin_mv), 80, 49 and 105 mV at the three corners.
 
 ## Known limits
 
-VSREF is taken from the IBIAS diode, so it dips while NTAIL draws its charge through XRR after AMP_EN rises. It is back within 2% after 160 ns at tt and 213 ns at ss_cold (vsref_settle_ns). The amplifier's common-mode loop sees that dip during the first half of its 400 ns slot.
+VSREF is taken from the IBIAS diode, so it dips while NTAIL draws its charge through XRR after AMP_EN rises. It is back within 2% of its final value 271 ns after AMP_EN rises at tt and 305 ns at ss_cold (vsref_settle_ns). The amplifier's common-mode loop follows that dip during its 400 ns slot.
 
 The tails run at 25 times the diode current to within 3%. At L = 0.5 the narrow diode put them 17% high at ss_cold, which is why both moved to L = 0.8 (see the note on the tail mirror ratio).
 
