@@ -40,8 +40,8 @@ Vpu pu 0 {vdd-0.6}
 Xpu pu vbp vddl vddl sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpl 0 vbp vddl vddl sky130_fd_pr__pfet_01v8 w=156 l=1 ad=45.24 as=45.24 pd=312.58 ps=312.58
 
-* CMFB reference input on VSREF
-Xc1 0 vsref vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CMFB reference input on VSREF, its gate capacitance only
+Xc1 vddl vsref vddl vddl sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * AMPON fan-out, about 60 fF
 Xa1 ao ampon 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
