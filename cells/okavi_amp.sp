@@ -25,7 +25,7 @@ xns1 NBN VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 xns2 NBP VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CMFB amplifier: PMOS pair compares S with VSREF near 0.25 V
-* The pair's offset moves S directly, so it is large (about 4 mV sigma at tt).
+* The pair's offset moves S directly, so the pair is large (offset about 4 mV sigma at tt).
 * One VBP unit keeps VSG low, so the tail stays saturated at ss_cold.
 xpct CT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcs VCS S CT VDD sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
