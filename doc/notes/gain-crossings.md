@@ -1,0 +1,25 @@
+# Gain window filled by the resistor spread at the crossings
+
+## Failure
+
+With the resistors at the high corner and 85 C, the gain fell below the specification's -7.5 dB: -7.53 dB at ss, 1.62 V, 85 C (ss_lo_hot) and -7.59 dB at ff, 1.98 V, 85 C (ff_hot_rhigh). With the resistors low at -40 C (ss_cold_rlow) it was -4.57 dB, just inside -4.5 dB. These are schematic figures from `signoff sim crossings/okavi_crossings.toml gain --corner CORNER --samples 0` with R1 = 540 ohm, after the common-mode fix (see "S sat tens of mV below VSREF").
+
+## Cause
+
+The gain is N (2/pi) R_L (1/R1 + 1/R2), so it follows the sheet resistance of res_high_po and nothing else to first order. The kit's model gives the body 325 ohm/sq with +14 and -15% corners and a temperature coefficient of +514 ppm/K (referred to 30 C), and the head 345.8 ohm um with +/-12.5% and no temperature coefficient. The locked corners pair the high resistor corner with -40 C and the low one with 85 C, which are the mild pairings. From the model alone, without switching losses:
+
+| resistors | temperature | R1 (ohm, l = 8.24) | lossless gain (dB) |
+|---|---|---|---|
+| typical | 27 C | 540 | -6.06 |
+| high | -40 C (ss_cold) | 598 | -6.95 |
+| low | 85 C (ff_hot) | 475 | -4.96 |
+| high | 85 C | 632 | -7.44 |
+| low | -40 C | 450 | -4.48 |
+
+The lossless span at the crossings is 2.96 dB against a 3.0 dB window, and the quad and load cost another 0.08 to 0.15 dB, more at the low-gain end. No allowed device has the opposite temperature coefficient, and the load is off-chip, so the ratio that sets the gain cannot be made to cancel the sheet resistance.
+
+## Fix
+
+The gain was centred, which is all that the specification's devices allow. R1 is now 534 ohm (l = 8.13 instead of 8.24), which raises the gain by 0.096 dB at every corner. The crossing extremes then sit at about -7.49 dB and -4.47 dB, so the low-resistor, cold case is now the one just outside the window, and with 0.05 dB of mismatch sigma either extreme fails about half its samples. The case stays listed in signoff/pending with its figures. At the locked corners the shift puts the worst mismatch samples about 0.46 dB inside each gain limit.
+
+We also looked at making R1 from short segments, whose heads carry no temperature coefficient in the model. Ten segments would cut R1's coefficient to about 220 ppm/K and the crossing span by about 0.3 dB, but each head has about 2.6% sigma of mismatch at this width in the model, and ten of them add about 0.06 dB to the gain's mismatch sigma of about 0.05 dB, which costs most of what the span gains. The change was not made. A trim of R1 would close the case and is outside the specification.
