@@ -48,15 +48,18 @@ schematic: python-deps seq
 
 # each block's shortest bench at the crossings between the locked corners, outside CI
 CROSSING_BENCHES := bias lodrv loop gain twotone compression
+# A missed row is recorded in the table and fails the target once every bench has run.
 crossings: python-deps seq
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/okavi_crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1 || exit 1; \
+	@missed=""; for bench in $(CROSSING_BENCHES); do \
+	  rm -f build/crossings/$$bench.csv; \
+	  signoff sim crossings/okavi_crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1 || missed="$$missed $$bench"; \
 	  cp build/signoff/okavi_crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv || exit 1; \
-	done
+	done; \
 	$(PYTHON) tools/corner_table.py build/crossings/*.csv \
-	  --title "Schematic, make crossings ($(shell date -u +%Y-%m-%d))" > build/crossings/table.md
-	@cat build/crossings/table.md
+	  --title "Schematic, make crossings ($$(date -u +%Y-%m-%d))" > build/crossings/table.md || exit 1; \
+	cat build/crossings/table.md; \
+	if [ -n "$$missed" ]; then echo "crossings: rows missed in$$missed (see the logs in build/crossings)"; exit 1; fi
 
 # mismatch samples at every locked corner, outside CI: BENCH:SAMPLES
 MISMATCH_RUNS := gain:8 twotone:8 loop:8 lo_leak:30

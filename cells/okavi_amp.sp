@@ -45,7 +45,9 @@ xcc2 GP VCM sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * cascode bias: dense diodes put the current sources about one VDSAT into saturation
 xnbp VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbd VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The PMOS diode is W=2 so that VBPC splits the headroom above GP and GN evenly between the
+* folding sources and the cascodes at 1.62 V and 85 C, where the outputs sit highest.
+xpbd VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbn VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbd VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 

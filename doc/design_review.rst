@@ -61,13 +61,16 @@ on the transistor netlists in ``cells/``.
      - The top bench runs the sequencer's gate netlist under d_cosim and stops 300 ns after
        EN falls at 1.6 us, with a 40 ps step limit. Compression bisects in six levels over
        250 ns records, and lo_leak takes a 20 ns window after 30 ns. The step limits are as
-       large as the figures of the 20 ps runs allow. The core is not drawn yet.
+       large as the figures of the 20 ps runs allow. The core is drawn with few wide fingers,
+       100 devices after extraction against 51 in the schematic.
      - CPU time of every ngspice run in the CI log (``tools/cputime.py``). The clean-clone CI
        run printed 1218 s per corner for the top bench, 3387 s for lo_leak's 30 samples and
        196 minutes in all, and it counted one level of seven in compression. With the
        shorter runs, ``signoff sim`` on the schematic gives the top bench 88 to 90 s per
        corner, and the schematic sign-off comes to about 21 CPU-minutes counted run by run
-       (see the note on CI time).
+       (see the note on CI time). With the drawn core, ``make signoff`` (both configurations
+       and every fault) took 7.9 minutes on eight cores and 43 CPU-minutes of user time, with
+       41.5 minutes of ngspice analysis time over 84 runs and 2.4 minutes for the longest.
    * - DR-7
      - tt, 30 mismatch samples of lo_leak: offsets at X reach the quad at about 33 uA per mV,
        so the untrimmed feedthrough lands near -39 dBm at one sigma.
@@ -84,3 +87,56 @@ on the transistor netlists in ``cells/``.
        low they stay on until the tail current has decayed to about 1%.
      - ``rf_peak_v`` in the top bench at every corner, with the project's rf_excursion row
        (at most 0.3 V from VDD).
+   * - R-1 (review of the first landing)
+     - CI time: the clean-clone CI run took 196 CPU-minutes as counted, with 1218 s per corner
+       for the top bench and 3387 s for lo_leak's 30 samples, before the drawn core, its
+       configuration, the model and the flow were added.
+     - serious
+     - As DR-6: shorter runs and larger step limits where each figure stays within its
+       tolerance of the 20 ps result, few wide fingers in the drawn core, and a table of every
+       run's time with its total in the CI log.
+     - ``tools/cputime.py`` in the CI log, and ``times`` at the end of ``.ci/run``.
+   * - R-2
+     - No figure showed that the converter pairs, tails, quad switches, replica switches and
+       amplifier A's output devices stay saturated at ordinary drive. The tails turned out to
+       be 1 mV from triode at tt and 29 mV into it at ss_cold.
+     - serious
+     - The two-tone bench prints the least Vds - Vdsat of each group over its run, from probe
+       copies of the devices (the extracted core renumbers its own), and the project's row
+       saturation holds the least of them at or above 0. The common-mode fix of R-3 gave the
+       tails their margin.
+     - saturation row at every corner on the extracted core (49 mV at ss_cold, set by the
+       tails), and at the crossings (``make crossings``).
+   * - R-3
+     - Gain bench, mean over 150 to 200 ns: S sat 62 mV below VSREF at tt, 91 mV at ss_cold
+       and 108 mV at ss, 1.62 V, -40 C with the resistors low, where IM3 rose to -64 dBc. The
+       CMFB pair fed two diodes, so the sinks' current fixed its split and S carried the
+       current mismatch over the pair's transconductance as an offset. VSREF also followed the
+       resistor corner while the tail VDSAT follows the transistor corner.
+     - serious
+     - Two-stage common-mode loop with a mirror load and 290 fF Miller capacitors, a larger
+       CMFB pair, and VSREF from the VGS difference of a long diode and a follower at the
+       tails' density.
+     - ``s_vsref_mv`` and ``tail_margin_mv`` in the gain bench, the project's row
+       s_follows_vsref (within 10 mV, under 1 mV at every corner and crossing), and the
+       saturation row.
+   * - R-4
+     - res_high_po's body has +514 ppm/K, and the locked corners pair the resistor corners with
+       the temperatures that soften them. At ss, 1.62 V, 85 C with the resistors high the gain
+       was -7.52 dB, at ff, 1.98 V, 85 C with them high -7.58 dB, and at ss, 1.62 V, -40 C with
+       them low -4.58 dB: the spread fills the window.
+     - serious
+     - None within the specification's devices, which have no opposite coefficient. R1 moved
+       to 534 ohm to centre the gain between the extremes. The crossings now give -7.49 dB and
+       -4.48 dB, and the low-resistor, cold case stands in signoff/pending with its figure.
+     - ``make crossings`` (doc/crossings.md) and the note on the gain at the crossings.
+   * - Crossings
+     - Each block's shortest bench at ss with 1.98 V and -40 C, ss with 1.62 V and 85 C, ff
+       with 1.62 V and 85 C, ff with 1.98 V and -40 C, and the resistor and capacitor corner
+       against the transistor corner (ss with both low, ff with both high, tt with both high
+       and with both low).
+     - serious (gain only)
+     - Every block works at every crossing. Before the fix of R-3 the tails went into triode
+       with the resistors low (98 mV at ss, 43 mV at tt), and the gain row is missed as R-4
+       says.
+     - ``make crossings`` (doc/crossings.md).

@@ -4,9 +4,9 @@ Okavi is a transmit upconversion mixer hard macro on SKY130 for a duty-cycled ra
 
 The replica loop is the point of the design. Amplifier A drives the gates of the replica unit and of the eight main units together. Each summing node X has one R2 to a baseband pin and one R2 to the replica load node Y, so the loop holds Y at minus the input and the replica carries the input over R1 in parallel with R2. The main converter copies that current eight times at the same gate, source and drain voltages, and the quad passes its fundamental with the 2/pi factor of a square wave:
 
-    G = N (2/pi) R_L (1/R1 + 1/R2),  N = 8, R_L = 50 ohm, R1 = 540 ohm, R2 = 10 kohm  ->  -6.07 dB
+    G = N (2/pi) R_L (1/R1 + 1/R2),  N = 8, R_L = 50 ohm, R1 = 534 ohm, R2 = 10 kohm  ->  -5.98 dB
 
-Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot).
+Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot). R1 is chosen to centre the gain between the resistor extremes, including the crossings where the high resistor corner meets 85 C (doc/crossings.md).
 
 ```
    EN, REF ──> okavi_seq ──> bias_en, amp_en, lo_en (kit buffers) ──> READY
@@ -24,43 +24,57 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 ## Results
 
-Every figure below is from the schematic (the transistor netlists in cells/ with estimated wire loads, no layout yet). They were made on 2026-12-19 by `signoff sim signoff/okavi.toml BENCH --corner CORNER` for each bench and corner, and `signoff run signoff/okavi.toml` in CI on a clean clone gives the same figures. Mismatch samples are taken at tt in the sign-off run, so the gain and im3 rows hold the tt samples and the project's rows gain_every_corner and im3_every_corner hold the nominal extreme corners.
+The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other four blocks are still transistor netlists with estimated wire loads between them. Each row below has two sets of figures:
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| im3 (dBc; tt: worst of 8 samples, others nominal) | at most -40 | -77.9 | -82.3 | -79.5 | twotone |
-| op1db (dBm) | at least -14 | -8.8 | -8.2 | -9.3 | compression |
-| gain (dB; tt: 8 samples, others nominal) | -7.5 to -4.5 | -6.27 to -6.12 | -7.03 | -5.13 | gain |
-| wake (us) | at most 2.0 | 1.14 | 1.14 | 1.14 | top |
-| powerdown_current (uA) | at most 2.0, ff_hot | | | 0.18 | powerdown |
-| active_power (mW) | at most 12, tt | 8.66 | (7.11) | (10.00) | gain |
-| loop_phase_margin (deg) | at least 55 | 67.7 | 62.6 | 72.1 | loop |
-| function_tt (dB) | -7.5 to -4.5, tt | -6.18 | | | top |
-| function (dB) | -7.5 to -4.5 | -6.18 | -7.03 | -5.13 | top |
-| cmfb_phase_margin (deg) | at least 55 | 75.6 | 76.7 | 76.7 | loop |
-| bias_startup (ns) | at most 400 | 143 | 157 | 131 | bias |
-| model_gain (dB) | at most 0.3 | not built | | | model |
-| logic_bench (failures) | 0 | 0 | | | seq_bench |
-| logic_reset (unknown outputs) | 0 | 0 | | | seq_bench |
-| logic_setup, logic_hold, logic_routing | slack at least 0, no violation | not built | | | seq_flow |
-| lo_feedthrough (dBm, stretch, worst of 30 samples) | at most -45 | -31.6 | | | lo_leak |
-| im3_model_m20 (dBc, stretch) | at most -40 | not built | | | model |
+- Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20.
+- Extracted: the extracted core, from `make signoff` (`signoff run` of signoff/okavi.toml and signoff/okavi_core.toml) on 2026-12-20. CI runs the same command on a clean clone.
 
-The project adds rows of its own, for the nominal extreme corners and for cases from the design review:
+Mismatch samples are taken at tt in these runs, so the im3 and gain rows show the range of the eight tt samples at tt and the nominal figure at the other corners. `make mismatch` adds samples at the extreme corners (below).
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.18 | -7.03 | -5.13 | gain |
-| im3_every_corner (dBc, nominal) | at most -40 | -81.6 | -82.3 | -79.5 | twotone |
-| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.275 | 0.246 | 0.277 | top |
-| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.43 | 0.59 | 0.27 | top |
-| lo_crossing (V above VDD - 0.35 V) | at least 0 | 0.191 | 0.243 | 0.110 | lodrv |
+| row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
+|---|---|---|---|---|---|---|---|---|
+| im3 (dBc) | at most -40 | -83.6 to -81.2 | -84.2 | -79.9 | -82.6 to -80.1 | -81.7 | -79.0 | twotone |
+| op1db (dBm) | at least -14 | -8.81 | -8.37 | -9.50 | -8.81 | -8.54 | -9.50 | compression |
+| gain (dB) | -7.5 to -4.5 | -6.12 to -6.00 | -6.94 | -5.04 | -6.16 to -6.06 | -6.95 | -5.04 | gain |
+| wake (us) | at most 2.0 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | top |
+| powerdown_current (uA) | at most 2.0, ff_hot | | | 0.181 | | | 0.181 | powerdown |
+| active_power (mW) | at most 12, tt | 9.17 | (8.09) | (10.36) | 9.15 | (8.03) | (10.36) | gain |
+| loop_phase_margin (deg) | at least 55 | 72.2 | 68.4 | 75.4 | 74.0 | 70.5 | 76.8 | loop |
+| function_tt (dB) | -7.5 to -4.5, tt | -6.09 | | | -6.09 | | | top |
+| function (dB) | -7.5 to -4.5 | -6.09 | -6.94 | -5.04 | -6.09 | -6.95 | -5.04 | top |
+| cmfb_phase_margin (deg) | at least 55 | 73.0 | 74.0 | 70.5 | 71.7 | 72.8 | 69.1 | loop |
+| bias_startup (ns) | at most 400 | 143 | 157 | 131 | 143 | 157 | 131 | bias |
+| model_gain (dB) | at most 0.3 | not built | | | | | | model |
+| logic_bench (failures) | 0 | 0 | | | 0 | | | seq_bench |
+| logic_reset (unknown outputs) | 0 | 0 | | | 0 | | | seq_bench |
+| logic_setup, logic_hold, logic_routing | slack at least 0, no violation | not built | | | | | | seq_flow |
+| lo_feedthrough (dBm, stretch, worst of 30 samples) | at most -45 | -32.2 | | | -34.1 | | | lo_leak |
+| im3_model_m20 (dBc, stretch) | at most -40 | not built | | | | | | model |
 
-With samples at the extreme corners as well (`signoff sim` at that corner), the worst im3 of 8 samples is -71.7 dBc at ss_cold and -77.2 dBc at ff_hot, the gain spans -7.14 to -6.97 dB at ss_cold and -5.21 to -5.07 dB at ff_hot, and the worst LO feedthrough of 30 samples is -32.4 dBm at ss_cold and -30.6 dBm at ff_hot.
+The project adds rows of its own, for the nominal extreme corners and for cases from the design review, and the drawn core's configuration has the one locked row im3_extracted:
 
-The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
+| row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
+|---|---|---|---|---|---|---|---|---|
+| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.09 | -6.94 | -5.04 | -6.09 | -6.95 | -5.04 | gain |
+| im3_every_corner (dBc, nominal) | at most -40 | -82.2 | -84.2 | -79.9 | -81.1 | -81.7 | -79.0 | twotone |
+| saturation (mV, least Vds - Vdsat) | at least 0 | 81.4 | 50.3 | 108.0 | 79.2 | 49.1 | 105.1 | twotone |
+| s_follows_vsref (mV, S - VSREF) | -10 to 10 | 0.18 | -0.25 | 0.70 | 0.18 | -0.25 | 0.70 | gain |
+| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.278 | 0.271 | 0.282 | 0.279 | 0.270 | 0.276 | top |
+| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.58 | 0.56 | 0.54 | 0.53 | 0.50 | 0.51 | top |
+| lo_crossing (V above VDD - 0.35 V) | at least 0 | 0.192 | 0.243 | 0.110 | 0.192 | 0.243 | 0.110 | lodrv |
+| im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -81.1 | -81.7 | -79.0 | twotone |
 
-The benches print more than the rows hold. At tt the loop has 24.3 dB of gain at 6 MHz and crosses unity at 95 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 7 mV into triode at tt and 145 mV at ss_cold (drain_margin_mv), which is what compresses the output. Of the 0.18 uA drawn in power-down at ff_hot, the LO driver takes 0.2 nA.
+signoff does not close im3_extracted in the okavi_core configuration, because it judges a row after extraction only when every block of the bench is drawn. The runs do simulate the extracted core, and the figures above are theirs. The row stands in signoff/pending with a reason that starts with "tool:", and the im3 row of the okavi configuration, which simulates the same extracted core with its mismatch samples, stands in for it.
+
+The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at every corner. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 8968 um2 and adds 903 fF of wiring capacitance (`signoff run signoff/okavi_core.toml`). Its floorplan is in doc/blocks/okavi_core.md.
+
+MISMATCH_TABLE
+
+The benches print more than the rows hold. At tt on the extracted core the replica loop has 21.1 dB of gain at 6 MHz and crosses unity at 67 MHz, the common-mode loop crosses at 15 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 109 mV into triode at tt and 179 mV at ss_cold (drain_margin_mv), which is what compresses the output. The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
+
+At the crossings between the locked corners (doc/crossings.md, `make crossings`), every block works, and the gain is the one row that leaves its window: -4.48 dB with the resistors low at -40 C on slow transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window there (doc/notes/gain-crossings.md), and the case is listed in signoff/pending.
+
+A whole CI run took 7.9 minutes of wall time on eight cores and 43 CPU-minutes of user time (`time make signoff`), and the ngspice runs add up to 41.5 minutes over 84 runs, the longest 2.4 minutes (tools/cputime.py). doc/notes/ci-time.md has the run-by-run figures.
 
 ## Ports
 
@@ -79,19 +93,19 @@ The benches print more than the rows hold. At tt the loop has 24.3 dB of gain at
 
 | cell | contents | current at tt |
 |---|---|---|
-| okavi_bias | beta multiplier with start-up and power-down, IBIAS mirror input and tail ramp, VSREF, AMPON hold | 32 uA |
-| okavi_amp | amplifier A, NMOS-input folded cascode with CMFB through S | 0.3 mA |
-| okavi_core | eight main units and one replica unit with their tails, the quad and the replica switches | 4.56 mA |
+| okavi_bias | beta multiplier with start-up and power-down, IBIAS mirror input and tail ramp, VSREF from a VGS difference that tracks the tail VDSAT, AMPON hold | 81 uA |
+| okavi_amp | amplifier A, NMOS-input folded cascode with a two-stage CMFB that holds S at VSREF | 0.3 mA |
+| okavi_core | eight main units and one replica unit with their tails, the quad and the replica switches, drawn by tools/core_layout.py | 4.56 mA |
 | okavi_fb | R1 loads with their power-down header, four R2 | (in the core's current) |
 | okavi_lodrv | gated LO input, two matched inverter chains, high-overlap output stage | 0.15 mA |
-| okavi_analog | the five leaves with estimated wire loads | |
+| okavi_analog | the five leaves with estimated wire loads between them | |
 | okavi | okavi_analog, the sequencer's gate netlist and its output buffers | |
 
 The sequencer (rtl/okavi_seq.sv) counts REF cycles after a two-flop synchroniser: bias_en, then amp_en 8 cycles later, lo_en 8 cycles after that and READY 4 cycles after lo_en. EN low clears every flop at once, and the REF gate holds the internal clock still in power-down. The tail gate line ramps over about 140 ns when amp_en rises, and AMPON keeps amplifier A, the bias and the R1 header on after EN falls until the tails have ramped down, so the main current never steps into the chokes.
 
 ## Using the repository
 
-The project needs `signoff`, the project's sign-off command, which is installed on the machines it runs on. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and the Icarus shim, Yosys with read_slang, Icarus Verilog, Python 3 with NumPy and pytest, and the sky130A kit under PDK_ROOT.
+The project needs `signoff`, the project's sign-off command, which is installed on the machines it runs on. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list. It also needs ngspice 45 with XSPICE and the Icarus shim, Yosys with read_slang, Icarus Verilog, Magic, netgen, KLayout, Python 3 and the sky130A kit under PDK_ROOT. The make targets install the Python packages that they import (NumPy, pytest, gdstk).
 
 Run the sign-off of every configuration in signoff/ (the main job):
 
@@ -101,18 +115,19 @@ Run the tests (measurement code and the sequencer's testbench):
 
     make test
 
-`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `.ci/run` installs what it needs, builds from source, runs both commands and prints the open items.
+`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. Three longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml) and `make mismatch` (mismatch samples at every locked corner). `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block, with the levels above |
 | benches/ | ngspice testbenches, one per bench in signoff/okavi.toml |
 | rtl/, tb/ | the sequencer and its Icarus testbench |
-| tools/ | gm/ID tables, the spectrum measurement, the sequencer's synthesis and netlist scripts |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tools/ | gm/ID tables, the spectrum measurement, the core's layout script and its picture, the sequencer's synthesis and netlist scripts, the CPU and corner tables |
+| signoff/ | the two configurations (okavi, kind models, and okavi_core, kind analog), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` and not by CI |
 | tests/ | unit tests and the planted faults |
-| doc/ | block descriptions, the design review table and the notes on design failures |
+| doc/ | block descriptions, the design review table, the crossing and mismatch tables, and the notes on design failures |
 
 ## Open items
 
-signoff/pending lists every row, cell and fault that is not met or not built, with its reason. The Verilog-A model, the drawn core, the sequencer's OpenROAD flow and the datasheet are not built yet, and the untrimmed LO feedthrough (a stretch row) is printed as unmet.
+signoff/pending lists every row, cell and fault that is not met or not built, with its reason. The Verilog-A model, the sequencer's OpenROAD flow and the datasheet are not built yet, the untrimmed LO feedthrough (a stretch row) is printed as unmet, the gain at the cold, low-resistor crossing is 0.02 dB outside its window, and the okavi_core configuration's row waits on signoff as described above.
