@@ -34,48 +34,25 @@ signoff: python-deps seq layout
 sim: python-deps seq layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-# every bench of the models configuration on the schematic core, for the results table
+# Longer runs outside CI, each written to one table in build/: every bench on the schematic core,
+# each block's shortest bench at the crossings, and mismatch samples at every locked corner
+TODAY := $(shell date -u +%Y-%m-%d)
 SCHEMATIC_BENCHES := bias lodrv gain twotone compression lo_leak loop top powerdown
-schematic: python-deps seq
-	@mkdir -p build/schematic
-	@for bench in $(SCHEMATIC_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --schematic > build/schematic/$$bench.log 2>&1 || exit 1; \
-	  cp build/signoff/okavi.sim.$$bench/spec/values.csv build/schematic/$$bench.csv || exit 1; \
-	done
-	$(PYTHON) tools/corner_table.py build/schematic/*.csv \
-	  --title "Schematic, make schematic ($(shell date -u +%Y-%m-%d))" > build/schematic/table.md
-	@cat build/schematic/table.md
-
-# each block's shortest bench at the crossings between the locked corners, outside CI
 CROSSING_BENCHES := bias lodrv loop gain twotone compression
-# A missed row is recorded in the table and fails the target once every bench has run.
-crossings: python-deps seq
-	@mkdir -p build/crossings
-	@missed=""; for bench in $(CROSSING_BENCHES); do \
-	  rm -f build/crossings/$$bench.csv; \
-	  signoff sim crossings/okavi_crossings.toml $$bench --samples 0 > build/crossings/$$bench.log 2>&1 || missed="$$missed $$bench"; \
-	  cp build/signoff/okavi_crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.csv || exit 1; \
-	done; \
-	$(PYTHON) tools/corner_table.py build/crossings/*.csv \
-	  --title "Schematic, make crossings ($$(date -u +%Y-%m-%d))" > build/crossings/table.md || exit 1; \
-	cat build/crossings/table.md; \
-	if [ -n "$$missed" ]; then echo "crossings: rows missed in$$missed (see the logs in build/crossings)"; exit 1; fi
+MISMATCH_RUNS := $(foreach corner,tt ss_cold ff_hot,gain:$(corner):8 twotone:$(corner):8 loop:$(corner):8 lo_leak:$(corner):30)
 
-# mismatch samples at every locked corner, outside CI: BENCH:SAMPLES
-MISMATCH_RUNS := gain:8 twotone:8 loop:8 lo_leak:30
+schematic: python-deps seq
+	SIM_OPTIONS=--schematic sh tools/sim_table.sh build/schematic $(CONFIG) \
+	  "Schematic, make schematic ($(TODAY))" $(SCHEMATIC_BENCHES)
+
+crossings: python-deps seq
+	SIM_OPTIONS="--samples 0" sh tools/sim_table.sh build/crossings crossings/okavi_crossings.toml \
+	  "Schematic, make crossings ($(TODAY))" $(CROSSING_BENCHES)
+
 mismatch: python-deps seq layout
-	@mkdir -p build/mismatch
-	@for run in $(MISMATCH_RUNS); do \
-	  bench=$${run%%:*}; samples=$${run##*:}; \
-	  for corner in tt ss_cold ff_hot; do \
-	    signoff sim $(CONFIG) $$bench --corner $$corner --samples $$samples \
-	      > build/mismatch/$$bench.$$corner.log 2>&1 || exit 1; \
-	    cp build/signoff/okavi.sim.$$bench/spec/values.csv build/mismatch/$$bench.$$corner.csv || exit 1; \
-	  done; \
-	done
-	$(PYTHON) tools/corner_table.py build/mismatch/*.csv \
-	  --title "make mismatch ($(shell date -u +%Y-%m-%d))" > build/mismatch/table.md
-	@cat build/mismatch/table.md
+	sh tools/sim_table.sh build/mismatch $(CONFIG) \
+	  "Extracted core, make mismatch ($(TODAY))" $(MISMATCH_RUNS)
+
 # the drawn converter core, and its picture for the block document
 .PHONY: layout layout-png
 layout:
