@@ -41,7 +41,7 @@ Schematic, a plain ngspice deck (not committed) of the gain bench's fixture with
 | xcs, xcr (CMFB pair) | 5.06, 5.06 | 480, 473 |
 | xnd1, xnd2 (CMFB load) | 5.06, 5.06 | 578, 585 |
 
-The amplifier draws about 0.3 mA from VDD.
+The amplifier draws about 0.3 mA from VDD. This table was taken with the PMOS cascode bias diode xpbd at W = 1. It is now W = 2, which moves about 45 mV of margin at tt from the folding sources to the cascodes, so that both keep about 50 mV at 1.62 V and 85 C, where the outputs sit highest (see the note "Amplifier A's PMOS cascodes at the edge of saturation at 1.62 V and 85 C").
 
 ## Power-down
 
