@@ -127,8 +127,9 @@ on the transistor netlists in ``cells/``.
        them low -4.58 dB: the spread fills the window.
      - serious
      - None within the specification's devices, which have no opposite coefficient. R1 moved
-       to 534 ohm to centre the gain between the extremes. The crossings now give -7.49 dB and
-       -4.48 dB, and the low-resistor, cold case stands in signoff/pending with its figure.
+       to 534 ohm to centre the gain between the extremes. The crossings now give -7.497 dB and
+       -4.502 dB, inside by 0.003 dB or less, so about half the mismatch samples would fall
+       outside, and the case stands in signoff/pending with its figures.
      - ``make crossings`` (doc/crossings.md) and the note on the gain at the crossings.
    * - Crossings
      - Each block's shortest bench at ss with 1.98 V and -40 C, ss with 1.62 V and 85 C, ff
@@ -136,7 +137,8 @@ on the transistor netlists in ``cells/``.
        against the transistor corner (ss with both low, ff with both high, tt with both high
        and with both low).
      - serious (gain only)
-     - Every block works at every crossing. Before the fix of R-3 the tails went into triode
-       with the resistors low (98 mV at ss, 43 mV at tt), and the gain row is missed as R-4
-       says.
+     - Every block works at every crossing and every row is met. Before the fixes the tails
+       went into triode with the resistors low (98 mV at ss, 43 mV at tt, fixed as R-3),
+       amplifier A's PMOS cascodes came within 1 mV of triode at ff, 1.62 V, 85 C (cascode
+       bias diode widened), and the gain left its window as R-4 says.
      - ``make crossings`` (doc/crossings.md).

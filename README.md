@@ -6,7 +6,7 @@ The replica loop is the point of the design. Amplifier A drives the gates of the
 
     G = N (2/pi) R_L (1/R1 + 1/R2),  N = 8, R_L = 50 ohm, R1 = 534 ohm, R2 = 10 kohm  ->  -5.98 dB
 
-Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot). R1 is chosen to centre the gain between the resistor extremes, including the crossings where the high resistor corner meets 85 C (doc/crossings.md).
+Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot). R1 is chosen to centre the gain between the resistor extremes, including the crossings where the high resistor corner meets 85 C.
 
 ```
    EN, REF ──> okavi_seq ──> bias_en, amp_en, lo_en (kit buffers) ──> READY
@@ -29,20 +29,22 @@ The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayou
 - Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20.
 - Extracted: the extracted core, from `make signoff` (`signoff run` of signoff/okavi.toml and signoff/okavi_core.toml) on 2026-12-20. CI runs the same command on a clean clone.
 
+Both runs were made on the same circuit, the tree of the commit "Amplifier A block note: cascode bias".
+
 Mismatch samples are taken at tt in these runs, so the im3 and gain rows show the range of the eight tt samples at tt and the nominal figure at the other corners. `make mismatch` adds samples at the extreme corners (below).
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| im3 (dBc) | at most -40 | -83.6 to -81.2 | -84.2 | -79.9 | -82.6 to -80.1 | -81.7 | -79.0 | twotone |
-| op1db (dBm) | at least -14 | -8.81 | -8.37 | -9.50 | -8.81 | -8.54 | -9.50 | compression |
-| gain (dB) | -7.5 to -4.5 | -6.12 to -6.00 | -6.94 | -5.04 | -6.16 to -6.06 | -6.95 | -5.04 | gain |
+| im3 (dBc) | at most -40 | -83.5 to -81.2 | -84.0 | -79.9 | -82.5 to -80.0 | -81.5 | -79.0 | twotone |
+| op1db (dBm) | at least -14 | -8.81 | -8.38 | -9.50 | -8.81 | -8.55 | -9.50 | compression |
+| gain (dB) | -7.5 to -4.5 | -6.12 to -6.01 | -6.95 | -5.05 | -6.17 to -6.08 | -6.96 | -5.05 | gain |
 | wake (us) | at most 2.0 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | top |
 | powerdown_current (uA) | at most 2.0, ff_hot | | | 0.181 | | | 0.181 | powerdown |
-| active_power (mW) | at most 12, tt | 9.17 | (8.09) | (10.36) | 9.15 | (8.03) | (10.36) | gain |
-| loop_phase_margin (deg) | at least 55 | 72.2 | 68.4 | 75.4 | 74.0 | 70.5 | 76.8 | loop |
-| function_tt (dB) | -7.5 to -4.5, tt | -6.09 | | | -6.09 | | | top |
-| function (dB) | -7.5 to -4.5 | -6.09 | -6.94 | -5.04 | -6.09 | -6.95 | -5.04 | top |
-| cmfb_phase_margin (deg) | at least 55 | 73.0 | 74.0 | 70.5 | 71.7 | 72.8 | 69.1 | loop |
+| active_power (mW) | at most 12, tt | 9.17 | (8.08) | (10.35) | 9.14 | (8.03) | (10.35) | gain |
+| loop_phase_margin (deg) | at least 55 | 72.2 | 68.5 | 75.4 | 74.0 | 70.7 | 76.8 | loop |
+| function_tt (dB) | -7.5 to -4.5, tt | -6.10 | | | -6.10 | | | top |
+| function (dB) | -7.5 to -4.5 | -6.10 | -6.95 | -5.05 | -6.10 | -6.96 | -5.05 | top |
+| cmfb_phase_margin (deg) | at least 55 | 72.9 | 73.7 | 70.4 | 71.5 | 72.4 | 69.0 | loop |
 | bias_startup (ns) | at most 400 | 143 | 157 | 131 | 143 | 157 | 131 | bias |
 | model_gain (dB) | at most 0.3 | not built | | | | | | model |
 | logic_bench (failures) | 0 | 0 | | | 0 | | | seq_bench |
@@ -55,26 +57,26 @@ The project adds rows of its own, for the nominal extreme corners and for cases 
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|
-| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.09 | -6.94 | -5.04 | -6.09 | -6.95 | -5.04 | gain |
-| im3_every_corner (dBc, nominal) | at most -40 | -82.2 | -84.2 | -79.9 | -81.1 | -81.7 | -79.0 | twotone |
-| saturation (mV, least Vds - Vdsat) | at least 0 | 81.4 | 50.3 | 108.0 | 79.2 | 49.1 | 105.1 | twotone |
-| s_follows_vsref (mV, S - VSREF) | -10 to 10 | 0.18 | -0.25 | 0.70 | 0.18 | -0.25 | 0.70 | gain |
-| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.278 | 0.271 | 0.282 | 0.279 | 0.270 | 0.276 | top |
-| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.58 | 0.56 | 0.54 | 0.53 | 0.50 | 0.51 | top |
+| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.10 | -6.95 | -5.05 | -6.10 | -6.96 | -5.05 | gain |
+| im3_every_corner (dBc, nominal) | at most -40 | -82.1 | -84.0 | -79.9 | -81.0 | -81.5 | -79.0 | twotone |
+| saturation (mV, least Vds - Vdsat) | at least 0 | 81.3 | 50.2 | 107.8 | 79.1 | 49.0 | 105.0 | twotone |
+| s_follows_vsref (mV, S - VSREF) | -10 to 10 | 0.09 | -0.32 | 0.59 | 0.09 | -0.32 | 0.59 | gain |
+| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.278 | 0.271 | 0.282 | 0.280 | 0.270 | 0.276 | top |
+| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.56 | 0.55 | 0.52 | 0.53 | 0.50 | 0.51 | top |
 | lo_crossing (V above VDD - 0.35 V) | at least 0 | 0.192 | 0.243 | 0.110 | 0.192 | 0.243 | 0.110 | lodrv |
-| im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -81.1 | -81.7 | -79.0 | twotone |
+| im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -81.0 | -81.5 | -79.0 | twotone |
 
 signoff does not close im3_extracted in the okavi_core configuration, because it judges a row after extraction only when every block of the bench is drawn. The runs do simulate the extracted core, and the figures above are theirs. The row stands in signoff/pending with a reason that starts with "tool:", and the im3 row of the okavi configuration, which simulates the same extracted core with its mismatch samples, stands in for it.
 
-The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at every corner. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 8968 um2 and adds 903 fF of wiring capacitance (`signoff run signoff/okavi_core.toml`). Its floorplan is in doc/blocks/okavi_core.md.
+The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at every corner. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 8968 um2 and adds 903 fF of wiring capacitance (`signoff run signoff/okavi_core.toml`). Its floorplan is described in doc/blocks/.
 
 MISMATCH_TABLE
 
-The benches print more than the rows hold. At tt on the extracted core the replica loop has 21.1 dB of gain at 6 MHz and crosses unity at 67 MHz, the common-mode loop crosses at 15 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 109 mV into triode at tt and 179 mV at ss_cold (drain_margin_mv), which is what compresses the output. The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
+The benches print more than the rows hold. At tt on the extracted core the replica loop has 21.0 dB of gain at 6 MHz and crosses unity at 66 MHz, the common-mode loop crosses at 15 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 105 mV into triode at tt and 175 mV at ss_cold (drain_margin_mv, extracted), which is what compresses the output. They sit lower than before the common-mode fix, because S now rises to VSREF. The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
 
-At the crossings between the locked corners (doc/crossings.md, `make crossings`), every block works, and the gain is the one row that leaves its window: -4.48 dB with the resistors low at -40 C on slow transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window there (doc/notes/gain-crossings.md), and the case is listed in signoff/pending.
+At the crossings between the locked corners ("Okavi at the crossing corners" in doc/, `make crossings`) every block works and every row is met on the schematic. The gain has no room left there: -4.502 dB with the resistors low at -40 C on slow transistors and -7.497 dB with them high at 85 C on fast transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window (the note "Gain window filled by the resistor spread at the crossings"), so half the parts would miss it at those crossings over mismatch, and the case is listed in signoff/pending.
 
-A whole CI run took 7.9 minutes of wall time on eight cores and 43 CPU-minutes of user time (`time make signoff`), and the ngspice runs add up to 41.5 minutes over 84 runs, the longest 2.4 minutes (tools/cputime.py). doc/notes/ci-time.md has the run-by-run figures.
+The sign-off of both configurations took 7.1 minutes of wall time on eight cores and 37 CPU-minutes of user time (`time make signoff`), and its ngspice runs add up to 35.6 minutes of analysis time over 84 runs, the longest 2.0 minutes (tools/cputime.py). The note "CI time of the okavi configuration" has the run-by-run figures.
 
 ## Ports
 

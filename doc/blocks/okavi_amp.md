@@ -49,15 +49,15 @@ When AMPON falls, xpd1 and xpd2 pull GP and GN to VSS, so the converters carry n
 
 ## Figures
 
-Schematic, `signoff sim signoff/okavi.toml BENCH --corner CORNER --samples 0`:
+Schematic, `make schematic` on 2026-12-20 (`signoff sim signoff/okavi.toml BENCH --schematic`, nominal runs), with the cascode bias diode at W = 2:
 
 | figure | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| s_vsref_mv | gain | 0.2 | -0.3 | 0.7 |
-| tail_margin_mv | gain | 80 | 49 | 105 |
-| pm_deg | loop | 72.3 | 68.5 | 75.4 |
-| cmfb_pm_deg | loop | 72.6 | 73.6 | 69.9 |
-| ugf_cm_hz (MHz) | loop | 15.2 | 10.3 | 22.3 |
-| gain_6mhz_db | loop | 22.1 | 21.6 | 22.4 |
+| s_vsref_mv | gain | 0.09 | -0.32 | 0.59 |
+| tail_margin_mv | gain | 81 | 50 | 108 |
+| pm_deg | loop | 72.2 | 68.5 | 75.4 |
+| cmfb_pm_deg | loop | 72.9 | 73.7 | 70.4 |
+| ugf_cm_hz (MHz) | loop | 15.2 | 10.2 | 22.3 |
+| gain_6mhz_db | loop | 22.1 | 21.4 | 22.4 |
 
-At the eight crossings of crossings/okavi_crossings.toml, S - VSREF stays within 0.8 mV, the tail margin is 49 mV or more, and the common-mode margin 68.3 degrees or more.
+At the eight crossings of crossings/okavi_crossings.toml (`make crossings`), S - VSREF stays within 0.7 mV, the replica loop keeps at least 66.6 degrees and the common-mode loop at least 68.4 degrees, and amplifier A's output cascodes keep at least 53 mV of saturation margin.

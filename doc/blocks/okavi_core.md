@@ -73,15 +73,15 @@ These come from `signoff run -j 2 signoff/okavi_core.toml` on the drawn core, ex
 | okavi_core.wiring_fF | 902.7 fF | pex |
 | extracted devices | 100 (82 nfet fingers, 18 res_high_po), against 51 in the schematic | `signoff extract signoff/okavi_core.toml okavi_core` |
 
-The twotone bench was run with the extracted core and the other four blocks from their schematics:
+The twotone bench was run with the extracted core and the other four blocks from their schematics, in `make signoff` on 2026-12-20 (`signoff run signoff/okavi_core.toml`, after the common-mode fix in amplifier A and the shorter runs):
 
 | corner | im3_dbc | wanted tone, dBm |
 |---|---|---|
-| tt | -80.7 | -32.18 |
-| ss_cold | -79.7 | -33.00 |
-| ff_hot | -79.4 | -31.18 |
+| tt | -81.0 | -32.10 |
+| ss_cold | -81.5 | -32.92 |
+| ff_hot | -79.0 | -31.10 |
 
-The specification's limit is -40 dBc. With the schematic core, `signoff sim signoff/okavi.toml twotone --corner tt --samples 0` gave -81.6 dBc at tt. One twotone run with the extracted core took 93 to 102 CPU seconds in that run (tools/cputime.py), and 123 to 138 s in an earlier run of the same layout on a busier machine, against 75 s with the schematic core at tt.
+The specification's limit is -40 dBc. One twotone run with the extracted core took 61 to 71 s of ngspice analysis time in that run (tools/cputime.py). The okavi configuration's twotone runs, on the same extracted core, took 64 to 71 s each, against about 47 s with the schematic core at tt in the note on CI time.
 
 Capacitance attached to each port net in the extracted core, with coupling counted on both nets (from the same extraction), for the wire loads at the level above:
 

@@ -1,0 +1,46 @@
+# Okavi at the crossing corners
+
+The locked corners pair the slow process with low supply, -40 C and high resistors and capacitors (ss_cold), and the fast process with high supply, 85 C and low resistors and capacitors (ff_hot). A part in the field can also see the other pairings. We run each block's shortest bench at eight of them, defined in crossings/okavi_crossings.toml:
+
+| crossing | process | supply (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| ss_hi_cold | ss | 1.98 | -40 | high |
+| ss_lo_hot | ss | 1.62 | 85 | high |
+| ff_lo_hot | ff | 1.62 | 85 | low |
+| ff_hi_cold | ff | 1.98 | -40 | low |
+| ss_cold_rlow | ss | 1.62 | -40 | low |
+| ff_hot_rhigh | ff | 1.98 | 85 | high |
+| tt_rhigh | tt | 1.80 | 27 | high |
+| tt_rlow | tt | 1.80 | 27 | low |
+
+The benches are bias (okavi_bias), lodrv (okavi_lodrv), loop (okavi_amp and the replica loop), and gain, twotone and compression (okavi_core and okavi_fb), with the specification's limits and the project's own rows. `make crossings` runs them without mismatch on the schematic of every block, writes build/crossings/table.md and fails when a row is missed. It is not part of CI.
+
+## Results
+
+Schematic, `make crossings` on 2026-12-20 (tree at the commit "Amplifier A block note: cascode bias"):
+
+| row | unit | ss_hi_cold | ss_lo_hot | ff_lo_hot | ff_hi_cold | ss_cold_rlow | ff_hot_rhigh | tt_rhigh | tt_rlow | limit |
+|---|---|---|---|---|---|---|---|---|---|---|
+| bias_startup | ns | 152.3 | 149.0 | 108.8 | 126.4 | 122.2 | 157.8 | 155.9 | 125.9 | at most 400 |
+| op1db | dBm | -8.06 | -9.97 | -9.54 | -9.21 | -8.69 | -8.88 | -8.59 | -9.23 | at least -14 |
+| gain | dB | -6.932 | -7.454 | -5.110 | -4.533 | -4.502 | -7.497 | -7.204 | -4.753 | -7.5 to -4.5 |
+| s_follows_vsref | mV | -0.21 | 0.19 | 0.48 | -0.02 | -0.35 | 0.65 | 0.12 | 0.06 | -10 to 10 |
+| lo_crossing | V | 0.202 | 0.249 | 0.163 | 0.097 | 0.243 | 0.110 | 0.192 | 0.192 | at least 0 |
+| loop_phase_margin | deg | 66.6 | 73.8 | 77.2 | 73.3 | 72.8 | 72.1 | 70.5 | 74.3 | at least 55 |
+| cmfb_phase_margin | deg | 73.4 | 75.0 | 70.8 | 69.0 | 68.4 | 75.7 | 75.0 | 69.8 | at least 55 |
+| im3 | dBc | -85.5 | -71.7 | -77.5 | -77.0 | -79.9 | -83.9 | -83.9 | -79.9 | at most -40 |
+| saturation | mV | 67.1 | 24.6 | 53.1 | 67.9 | 50.0 | 108.0 | 81.4 | 81.2 | at least 0 |
+
+Every block works at every crossing and every row is met. The gain is the row with no room left. It sits 0.002 dB inside the window with the resistors low at -40 C on slow transistors and 0.003 dB inside with them high at 85 C on fast transistors, so the mismatch spread of about 0.05 dB sigma puts about half the parts outside at those two crossings. The note "Gain window filled by the resistor spread at the crossings" has the analysis, and signoff/pending lists the case.
+
+The least saturation margin is 24.6 mV, at ss_lo_hot, where the converter pairs' drains are lowest. IM3 is also at its worst there (-71.7 dBc), 31 dB inside the limit.
+
+## Failures found and mended
+
+The first runs at the crossings found three failures, each with a note in doc/notes/:
+
+| crossing | failure | fix |
+|---|---|---|
+| ss_cold_rlow, tt_rlow | S 108 and 71 mV below VSREF, the converter tails 98 and 43 mV into triode, IM3 -64 dBc at ss_cold_rlow | two-stage common-mode loop and a VSREF that tracks the tail VDSAT ("S sat tens of mV below VSREF", "VSREF followed the resistor corner") |
+| ff_lo_hot, ss_lo_hot | amplifier A's PMOS cascodes 1.0 and 9 mV from triode | cascode bias diode at W = 2 ("Amplifier A's PMOS cascodes at the edge of saturation at 1.62 V and 85 C") |
+| ss_lo_hot, ff_hot_rhigh | gain -7.53 and -7.59 dB | R1 at 534 ohm to centre the gain ("Gain window filled by the resistor spread at the crossings") |
