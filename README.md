@@ -70,7 +70,17 @@ signoff does not close im3_extracted in the okavi_core configuration, because it
 
 The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at every corner. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 8968 um2 and adds 903 fF of wiring capacitance (`signoff run signoff/okavi_core.toml`). Its floorplan is described in doc/blocks/.
 
-MISMATCH_TABLE
+Over mismatch at every locked corner (extracted core, `make mismatch` on 2026-12-20, eight samples for gain, twotone and loop and 30 for lo_leak):
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain (dB) | -7.5 to -4.5 | -6.17 to -6.08 | -7.04 to -6.94 | -5.12 to -5.02 |
+| im3 (dBc) | at most -40 | -82.5 to -80.0 | -83.1 to -80.6 | -80.5 to -77.4 |
+| loop phase margin (deg) | at least 55 | 72.7 to 75.1 | 68.3 to 72.5 | 75.8 to 77.6 |
+| CMFB phase margin (deg) | at least 55 | 70.1 to 72.7 | 68.9 to 74.6 | 68.3 to 69.8 |
+| lo_feedthrough (dBm, stretch) | at most -45 | -56.1 to -34.1 | -60.4 to -35.2 | -74.9 to -32.7 |
+
+The gain keeps 0.47 dB to -7.5 dB at ss_cold and 0.48 dB to -4.5 dB at ff_hot over these samples. The aim was 0.5 dB at each end, but the samples span 2.01 dB between those two corners, which leaves at most 0.49 dB for both. The document "Okavi over mismatch at every locked corner" in doc/ has the table with the nominal runs.
 
 The benches print more than the rows hold. At tt on the extracted core the replica loop has 21.0 dB of gain at 6 MHz and crosses unity at 66 MHz, the common-mode loop crosses at 15 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 105 mV into triode at tt and 175 mV at ss_cold (drain_margin_mv, extracted), which is what compresses the output. They sit lower than before the common-mode fix, because S now rises to VSREF. The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
 
