@@ -141,4 +141,5 @@ on the transistor netlists in ``cells/``.
        went into triode with the resistors low (98 mV at ss, 43 mV at tt, fixed as R-3),
        amplifier A's PMOS cascodes came within 1 mV of triode at ff, 1.62 V, 85 C (cascode
        bias diode widened), and the gain left its window as R-4 says.
-     - ``make crossings`` (doc/crossings.md).
+     - ``make crossings`` (doc/crossings.md), and in CI the project's rows gain_hot_rhigh
+       and saturation_low_supply_hot, which run the slow and fast corners at 85 C and 1.62 V.

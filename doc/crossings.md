@@ -44,3 +44,5 @@ The first runs at the crossings found three failures, each with a note in doc/no
 | ss_cold_rlow, tt_rlow | S 108 and 71 mV below VSREF, the converter tails 98 and 43 mV into triode, IM3 -64 dBc at ss_cold_rlow | two-stage common-mode loop and a VSREF that tracks the tail VDSAT ("S sat tens of mV below VSREF", "VSREF followed the resistor corner") |
 | ff_lo_hot, ss_lo_hot | amplifier A's PMOS cascodes 1.0 and 9 mV from triode | cascode bias diode at W = 2 ("Amplifier A's PMOS cascodes at the edge of saturation at 1.62 V and 85 C") |
 | ss_lo_hot, ff_hot_rhigh | gain -7.53 and -7.59 dB | R1 at 534 ohm to centre the gain ("Gain window filled by the resistor spread at the crossings") |
+
+Two of these cases are also rows of signoff/okavi.toml, so that CI keeps them: gain_hot_rhigh is the gain at the slow corner's process and resistors at 85 C (ss_lo_hot), and saturation_low_supply_hot is the saturation margin at the slow and fast corners' process and resistors at 1.62 V and 85 C (ss_lo_hot and ff_lo_hot). signoff's `at` sets only supply and temperature, so the crossings that change the resistor corner (ss_cold_rlow, ff_hot_rhigh, tt_rhigh, tt_rlow) stay with `make crossings`. The common-mode fault that showed there also showed at ss_cold, where the rows s_follows_vsref and saturation hold it in CI.
