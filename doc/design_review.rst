@@ -60,7 +60,7 @@ on the transistor netlists in ``cells/``.
      - serious
      - The top bench runs the sequencer's gate netlist under d_cosim and stops 300 ns after
        EN falls at 1.6 us, with a 40 ps step limit. Compression bisects in six levels over
-       250 ns records, and lo_leak takes a 20 ns window after 30 ns. The step limits are as
+       200 ns records after 50 ns, and lo_leak takes a 20 ns window after 30 ns. The step limits are as
        large as the figures of the 20 ps runs allow. The core is drawn with few wide fingers,
        100 devices after extraction against 51 in the schematic.
      - CPU time of every ngspice run in the CI log (``tools/cputime.py``). The clean-clone CI

@@ -26,7 +26,7 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other four blocks are still transistor netlists with estimated wire loads between them. Each row below has two sets of figures:
 
-- Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20.
+- Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20. okavi_analog now carries only the wiring between blocks, so these runs leave out the core's own wiring (about 140 fF on each gate line and 230 fF on S in the extraction).
 - Extracted: the extracted core, from `make signoff` (`signoff run` of signoff/okavi.toml and signoff/okavi_core.toml) on 2026-12-20. CI runs the same command on a clean clone.
 
 Both runs were made on the same circuit, the tree of the commit "Amplifier A block note: cascode bias".

@@ -13,7 +13,7 @@ The locked corners pair the slow process with low supply, -40 C and high resisto
 | tt_rhigh | tt | 1.80 | 27 | high |
 | tt_rlow | tt | 1.80 | 27 | low |
 
-The benches are bias (okavi_bias), lodrv (okavi_lodrv), loop (okavi_amp and the replica loop), and gain, twotone and compression (okavi_core and okavi_fb), with the specification's limits and the project's own rows. `make crossings` runs them without mismatch on the schematic of every block, writes build/crossings/table.md and fails when a row is missed. It is not part of CI.
+The benches are bias (okavi_bias), lodrv (okavi_lodrv), loop (okavi_amp and the replica loop), and gain, twotone and compression (okavi_core and okavi_fb), with the specification's limits and the project's own rows. `make crossings` runs them without mismatch on the schematic of every block, writes build/crossings/table.md and fails when a row is missed. It is not part of CI. The core's own wiring is not in these runs, because okavi_analog carries only the wiring between blocks. At the locked corners that wiring moved the gain by under 0.02 dB and IM3 by up to 2.5 dB, with every row still far inside its limit (README, schematic against extracted).
 
 ## Results
 
