@@ -68,7 +68,7 @@ The project adds rows of its own, for the nominal extreme corners and for cases 
 | gain_hot_rhigh (dB, ss_cold process and resistors at 85 C) | -7.5 to -4.5 | | -7.454 | | | -7.468 | | gain |
 | saturation_low_supply_hot (mV, 1.62 V and 85 C) | at least 0 | | 24.6 | 53.1 | | 25.3 | 51.6 | twotone |
 
-signoff does not close im3_extracted in the okavi_core configuration, because it judges a row after extraction only when every block of the bench is drawn. The runs do simulate the extracted core, and the figures above are theirs. The row stands in signoff/pending with a reason that starts with "tool:", and the im3 row of the okavi configuration, which simulates the same extracted core with its mismatch samples, stands in for it.
+The okavi_core configuration lists the drawn core alone. Its two-tone deck (benches/core_twotone.sp) brings in the four undrawn blocks as their schematics, which the okavi configuration signs off, so signoff judges im3_extracted on the extracted core and notes the other blocks' devices as kit devices in no layout.
 
 The last two rows keep two crossing cases in CI (`at` in the configuration), with the slow or fast corner's process and resistors at another supply and temperature. Their schematic figures come from `make crossings` and their extracted figures from `signoff sim signoff/okavi.toml gain` and `twotone` with `--samples 0` on 2026-12-20. The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at every corner. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 8968 um2 and adds 903 fF of wiring capacitance (`signoff run signoff/okavi_core.toml`). Its floorplan is described in doc/blocks/.
 
