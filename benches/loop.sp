@@ -39,6 +39,9 @@ izp 0 GP dc 0 ac 0
 izn 0 GN dc 0 ac 0
 
 .control
+set wr_vecnames
+set wr_singlescale
+
 * loop gain T = (Tv Ti - 1) / (2 + Tv + Ti)
 * differential
 alter vzp ac = 0.5
@@ -55,6 +58,7 @@ let tid = idiff / (1 - idiff)
 let td = (ac1.tvd * tid - 1) / (2 + ac1.tvd + tid)
 let td_db = db(td)
 let td_ph = 180/pi*cph(td)
+wrdata loop_diff.dat td_db td_ph
 meas ac ugf_diff_hz when td_db=0 fall=1
 meas ac phase_diff find td_ph at=ugf_diff_hz
 meas ac gain_6mhz_db find td_db at=6e6
@@ -78,6 +82,7 @@ let tic = isum / (1 - isum)
 let tc = (ac3.tvc * tic - 1) / (2 + ac3.tvc + tic)
 let tc_db = db(tc)
 let tc_ph = 180/pi*cph(tc)
+wrdata loop_cm.dat tc_db tc_ph
 meas ac ugf_cm_hz when tc_db=0 fall=1
 meas ac phase_cm find tc_ph at=ugf_cm_hz
 let cpm = 180 + phase_cm
