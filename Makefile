@@ -4,7 +4,7 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/okavi.toml
 
-.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch clean
+.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch noise gain-temperature datasheet clean
 
 all: seq
 
@@ -52,6 +52,23 @@ crossings: python-deps seq
 mismatch: python-deps seq layout
 	sh tools/sim_table.sh build/mismatch $(CONFIG) \
 	  "Extracted core, make mismatch ($(TODAY))" $(MISMATCH_RUNS)
+
+# Datasheet runs outside CI: the noise estimate and the gain over temperature at the locked corners,
+# on the extracted core unless SIM_OPTIONS=--schematic, then the plots in doc/datasheet/
+DATASHEET_CORNERS := tt,ss_cold,ff_hot
+GAIN_TEMPERATURE := signoff sim $(CONFIG) gain --corner $(DATASHEET_CORNERS) --at temp=-40,27,85 --samples 0 -j 2 $(SIM_OPTIONS)
+
+noise: python-deps seq layout
+	signoff sim $(CONFIG) noise --corner $(DATASHEET_CORNERS) --samples 0 -j 2 $(SIM_OPTIONS) --out build/noise
+
+gain-temperature: python-deps seq layout
+	$(GAIN_TEMPERATURE) --out build/gain_temperature/signoff
+	$(PYTHON) tools/gain_temperature.py build/gain_temperature/signoff/spec \
+	  build/gain_temperature/gain_temperature.csv --command "$(strip $(GAIN_TEMPERATURE))"
+
+datasheet: python-deps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PIP) matplotlib
+	$(PYTHON) tools/datasheet_plots.py
 
 # the drawn converter core, and its picture for the block document
 .PHONY: layout layout-png
