@@ -44,7 +44,7 @@ foreach name lohigh lolow
     quit 1
   end
 
-  * density at 1 to 5 MHz, and the poly resistors' part of it
+  * density at 1 to 5 MHz, with the parts of the poly resistors and amplifier A's input pair
   noise v(rfp, rfn) vbbp lin 5 1e6 5e6 1
   setplot previous
   let density = onoise_spectrum
@@ -53,6 +53,9 @@ foreach name lohigh lolow
   let poly = poly + onoise_r.xdut.xfb.xr2fp.rbody^2 + onoise_r.xdut.xfb.xr2fn.rbody^2
   let poly_nv = sqrt(poly[4]) * 1e9
   echo "noise_poly_{$name}_5mhz_nv = $&poly_nv"
+  let pair = onoise.m.xdut.xamp.xm1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xdut.xamp.xm2.msky130_fd_pr__nfet_01v8^2
+  let pair_nv = sqrt(pair[4]) * 1e9
+  echo "noise_amp_pair_{$name}_5mhz_nv = $&pair_nv"
   let at_1 = density[0] * 1e9
   let at_4 = density[3] * 1e9
   let at_5 = density[4] * 1e9
@@ -86,9 +89,10 @@ foreach name lohigh lolow
   set level = 0
 end
 
-* Near the sidebands: the quad commutes the converter current with a square wave of +/-1, so a
-* noise current at f below the loop's bandwidth reaches LO +/- f scaled by 2/pi, as the signal is.
-* It then sees the load at LO +/- f, not at f, where the chokes shunt it.
+* Near the sidebands: the quad spends half of each LO period in each state, so the states' power
+* densities are averaged. It commutes the converter current with a square wave of +/-1, so a noise
+* current at f below the loop's bandwidth reaches LO +/- f scaled by 2/pi, as the signal is. There
+* it sees the load at LO +/- f rather than at f, where the chokes shunt it.
 setplot const
 let load_ratio = sqrt($z_side / $z_base)
 let load_ratio_db = 20 * log10(load_ratio)
