@@ -1,0 +1,193 @@
+# Okavi transmit upconversion mixer (draft datasheet)
+
+Okavi is a transmit upconversion mixer hard macro on SKY130 for a duty-cycled radio. It takes a differential baseband voltage from the transmit filter and a 200 MHz LO, and drives the upper and lower sidebands into a 100 ohm differential load with a conversion gain of about -6 dB. Two-tone IM3 is near -80 dBc at -26 dBm per tone. A wake-up sequencer brings the macro from leakage-only power-down to a settled output in 1.14 us, and READY tells the radio when it may transmit.
+
+## How it works
+
+The baseband voltage is turned into current by a source-degenerated NMOS pair, and a replica loop makes that conversion linear. Amplifier A drives the gates of one replica unit and of eight main units together. Each summing node X of amplifier A sees one R2 from the baseband pin and one R2 from the replica load node Y, so the loop holds Y at minus the input, and the replica then carries the input over R1 in parallel with R2. The eight main units copy that current at the same gate, source and drain voltages, and an NMOS quad commutes it at the LO rate into the RF pins. The gain is therefore set by the unit count, the 2/pi of square-wave switching and a resistor ratio:
+
+    G = N (2/pi) R_L (1/R1 + 1/R2) = 8 x 0.637 x 50 ohm x (1/534 + 1/10k) = 0.50 (-5.98 dB)
+
+R1 and R2 are both res_high_po, so the gain moves with the poly sheet resistance and its temperature coefficient, and with little else. The load R_L is half of the external 100 ohm.
+
+| block | function |
+|---|---|
+| bias | beta multiplier with start-up, IBIAS mirror, tail ramp, VSREF for the converters' common source |
+| amplifier A | folded-cascode OTA of the replica loop, with a common-mode loop that holds the converters' shared source at VSREF |
+| core | one replica and eight main converter units in a common-centroid array, the quad and the replica switches (drawn and extracted) |
+| feedback network | R1 loads with a power-down header, four R2 |
+| LO driver | gated LO input, two matched inverter chains whose phases overlap high, so the quad never opens |
+| sequencer | REF counter that releases bias, amplifier and LO in turn and raises READY |
+
+```
+ BBP/BBN --R2--> X --> amplifier A --> gates --+--> replica unit --> Y --R1-- VDD
+                 ^                              |                    |
+                 +------------- R2 -------------)--------------------+
+                                                +--> 8 main units --> quad --> RFP/RFN
+ LO --> LO driver --> LOP/LON ------------------------------------------^
+ EN, REF --> sequencer --> bias, amplifier A, LO driver enables, READY
+```
+
+The drawn core holds the nine units in a 3 by 3 array with the replica in the middle, and the quad below it. The block document "Converter core layout (okavi_core)" describes its floorplan.
+
+![okavi_core layout](blocks/okavi_core.png)
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| BBP, BBN | analog in | baseband input, common mode VDD/2, about 40 uA drawn per side through R2 |
+| LO | digital in | 200 MHz square wave, 0 to VDD |
+| REF | digital in | 20 MHz reference clock for the sequencer |
+| IBIAS | analog in | 20 uA into the pin; every converter tail runs at 25 times this current |
+| EN | digital in | enable, asynchronous, low is power-down |
+| READY | digital out | high once the LO is released and the output has settled |
+| RFP, RFN | analog out | open drains of the quad, to off-chip chokes at VDD and the load |
+| VDD, VSS | supply | single supply |
+
+## Operating conditions
+
+The figures below hold under these conditions, which are also the testbench's.
+
+| parameter | value |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| baseband source | 500 ohm per side, common mode VDD/2 |
+| input level | -26 dBm per tone (22 mV peak differential, referred to 100 ohm) |
+| LO | 200 MHz, 0 to VDD, 100 ps edges, 50 ohm source |
+| REF | 20 MHz, 0 to VDD, 1 ns edges, 50 ohm source |
+| IBIAS | 20 uA from a separate supply |
+| RF load | 100 ohm differential, 1 pF from each pin to VSS |
+| RF chokes | 1 uH with 126 ohm series (Q of 10 at 200 MHz) from each pin to VDD |
+
+The DC current of the main converter (about 2 mA per pin) flows in through the chokes, so the RF pins sit about 0.25 V below VDD in operation. The chokes are part of the supply current and of the active power below.
+
+## Enable and power-down
+
+EN can be raised at any time. The sequencer synchronises it to REF and then releases the blocks in REF cycles of 50 ns:
+
+| step | REF edge after EN | time after EN | what happens |
+|---|---|---|---|
+| bias_en | 3 | 0.10 to 0.15 us | beta multiplier starts, within 5% of its current in about 140 ns |
+| amp_en | 11 | 0.50 to 0.55 us | amplifier A and the loop turn on, tails ramp over about 140 ns, quad gates held high |
+| lo_en | 19 | 0.90 to 0.95 us | LO driver switches the quad |
+| READY | 23 | 1.10 to 1.15 us | output within 0.5 dB of its final gain |
+
+The loop settles while the quad gates are still held high, so the output is valid from READY on. When EN falls, every flop is reset at once. The amplifier, the bias and the R1 header are held on until the tail current has ramped down, so the main current never steps into the chokes, and the macro then draws only leakage. The RF pins stay within 0.3 V of VDD through the whole sequence, EN falling included.
+
+![Wake-up at tt](datasheet/wakeup.png)
+
+The wake-up plot comes from the top run of `make signoff` at tt (whole circuit with the sequencer under co-simulation, extracted core, 2026-12-20).
+
+## Electrical characteristics
+
+Every figure is from a transistor simulation, on the core's schematic or on its extracted layout, or from the behavioural model. The other four blocks are schematics with estimated wire loads in every run. The corners are tt (1.80 V, 27 C, typical resistors), ss_cold (slow transistors, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast transistors, 1.98 V, 85 C, low resistors and capacitors). A range is the spread of the mismatch samples; a single figure is the nominal run.
+
+| run | what was run | core |
+|---|---|---|
+| S | `make schematic`, every bench with `signoff sim --schematic`, 2026-12-20 | schematic, without the core's own wiring |
+| E | `make signoff`, 2026-12-20, eight mismatch samples at tt for IM3 and gain, 30 for LO feedthrough | extracted |
+| M | `make mismatch`, 2026-12-20, eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
+| T | `make gain-temperature`, 2026-12-20 | extracted |
+| N | `make noise`, 2026-12-20 | extracted |
+| model | the model bench | not yet run |
+
+Runs S, E and M were made on the tree of the commit "Amplifier A block note: cascode bias", and T and N on a later tree with the same circuit.
+
+| parameter | limit | corner | schematic (S) | extracted (E) | extracted, mismatch (M) | model |
+|---|---|---|---|---|---|---|
+| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.12 to -6.01 | -6.10; -6.17 to -6.08 | -6.17 to -6.08 | model bench, not yet run |
+| | | ss_cold | -6.95 | -6.96 | -7.04 to -6.94 | |
+| | | ff_hot | -5.05 | -5.05 | -5.12 to -5.02 | |
+| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -82.1; -83.5 to -81.2 | -81.0; -82.5 to -80.0 | -82.5 to -80.0 | model bench, not yet run |
+| | | ss_cold | -84.0 | -81.5 | -83.1 to -80.6 | |
+| | | ff_hot | -79.9 | -79.0 | -80.5 to -77.4 | |
+| output 1 dB compression (dBm), single tone | at least -14 | tt | -8.81 | -8.81 | | |
+| | | ss_cold | -8.38 | -8.55 | | |
+| | | ff_hot | -9.50 | -9.50 | | |
+| enable to output within 0.5 dB (us) | at most 2.0 | every corner | 1.14 | 1.14 | | |
+| gain after READY, whole circuit (dB) | -7.5 to -4.5 | tt | -6.10 | -6.10 | | |
+| | | ss_cold | -6.95 | -6.96 | | |
+| | | ff_hot | -5.05 | -5.05 | | |
+| power-down supply current (uA) | at most 2.0 at ff_hot | ff_hot | 0.181 | 0.181 | | |
+| active power (mW), LO running, -26 dBm tone | at most 12 at tt | tt | 9.17 | 9.14 | | |
+| | | ss_cold | 8.08 | 8.03 | | |
+| | | ff_hot | 10.35 | 10.35 | | |
+| replica loop phase margin (deg) | at least 55 | tt | 72.2 | 74.0 | 72.7 to 75.1 | |
+| | | ss_cold | 68.5 | 70.7 | 68.3 to 72.5 | |
+| | | ff_hot | 75.4 | 76.8 | 75.8 to 77.6 | |
+| common-mode loop phase margin (deg) | at least 55 | tt | 72.9 | 71.5 | 70.1 to 72.7 | |
+| | | ss_cold | 73.7 | 72.4 | 68.9 to 74.6 | |
+| | | ff_hot | 70.4 | 69.0 | 68.3 to 69.8 | |
+| bias start-up (ns) | at most 400 | tt | 143 | 143 | | |
+| | | ss_cold | 157 | 157 | | |
+| | | ff_hot | 131 | 131 | | |
+| model against transistors, conversion gain (dB) | at most 0.3 | every corner | | | | model bench, not yet run |
+| LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -34.1 (worst of 30) | -56.1 to -34.1 | |
+| | | ss_cold | | | -60.4 to -35.2 | |
+| | | ff_hot | | | -74.9 to -32.7 | |
+| IM3 at -20 dBm per tone (dBc, stretch) | at most -40 | every corner | | | | model bench, not yet run |
+
+The active power limit applies at tt; the other corners are given for information. Power-down current is judged at ff_hot, where leakage is highest.
+
+The gain over temperature at each corner's process, supply and resistors (run T, extracted core, nominal):
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | -5.86 | -6.10 | -6.38 |
+| ss_cold | -6.96 | -7.20 | -7.47 |
+| ff_hot | -4.53 | -4.78 | -5.05 |
+
+![Gain over temperature](datasheet/gain_temperature.png)
+
+The gain falls by about 0.004 dB per degree, which is the temperature coefficient of the poly resistors. At the two ends where the resistor corner and the temperature both push the same way (ss_cold at 85 C and ff_hot at -40 C) the nominal gain is within 0.04 dB of the window's edges. With the gain's mismatch sigma of about 0.05 dB, roughly one part in four at those combinations falls outside -7.5 to -4.5 dB. The macro has no gain trim, so the integrator should budget for this where the radio meets those combinations.
+
+![Two-tone spectrum, transistors](datasheet/twotone.png)
+
+The two-tone spectrum is from the twotone run of `make signoff` at tt (extracted core, 1 us record). The products near 194, 197, 203 and 206 MHz are the IM3 terms, and the line at 200 MHz is LO feedthrough of this nominal part.
+
+![Replica and common-mode loop gain](datasheet/loop.png)
+
+The loop plot is from `signoff sim signoff/okavi.toml loop --corner tt --samples 0` (extracted core, 2026-12-20). The replica loop has about 21 dB of gain at 6 MHz and crosses unity near 66 MHz. The common-mode loop crosses at 15 MHz.
+
+## Output noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient run, so the noise of the running mixer is an estimate. The noise bench holds the LO pin at VDD and then at 0 with the LO driver enabled, so the quad sits still in each of its two switching states, and runs .noise from the operating point. The two states give the same density to the printed digits, since the quad and the load are symmetric.
+
+The estimate near the sidebands is made from these densities in three steps. The quad spends half of each LO period in each state, so the two states' power densities are averaged. It commutes the converter current with a square wave of plus and minus one, so a noise current at baseband offset f reaches LO + f and LO - f scaled by 2/pi, exactly as the signal does. There the current sees the load at 200 MHz, which is about 2.7 dB higher than at f because the chokes no longer shunt it. For example, at tt and 5 MHz the held state gives 22.87 nV/rtHz, and 22.87 x 0.637 x 1.363 gives 19.85 nV/rtHz at 195 and 205 MHz.
+
+| differential output noise (nV/rtHz) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| held state, 1 MHz | 33.2 | 29.1 | 38.1 |
+| held state, 4 MHz | 23.7 | 20.4 | 27.3 |
+| held state, 5 MHz | 22.9 | 19.6 | 26.4 |
+| near the sidebands, LO +/- 1 MHz | 28.8 | 25.3 | 33.0 |
+| near the sidebands, LO +/- 4 MHz | 20.6 | 17.7 | 23.7 |
+| near the sidebands, LO +/- 5 MHz | 19.9 | 17.0 | 22.9 |
+| near the sidebands, LO +/- 5 MHz, into 100 ohm (dBm/Hz) | -144.0 | -145.4 | -142.8 |
+| referred to the input at 5 MHz, with the gain of run E | 40.1 | 38.0 | 40.9 |
+
+All figures are from run N (extracted core). At tt and 5 MHz, amplifier A's input pair gives 15.3 nV/rtHz of the held-state density and the six poly resistors of the feedback network give 14.0 nV/rtHz, together 82% of the noise power. Most of the resistors' part comes from the four R2, which by hand give 12.9 nV/rtHz (4kTR of 10 kohm each, at the gain of 0.5), so the kit's poly resistors do make their thermal noise in .noise. The rise towards 1 MHz is flicker noise of amplifier A.
+
+The estimate leaves out two things. Noise that is not limited by the loop's bandwidth, such as the converter devices' own, also folds onto the sidebands from near the LO's harmonics. Even if all of the remaining 18% were of that kind, the estimate would rise by only 1.0 dB. Noise that the quad and the LO driver add while the quad switches is not estimated at all.
+
+![Output noise](datasheet/noise.png)
+
+## LO feedthrough
+
+With no baseband input the output carries a line at the LO frequency. Any differential offset at the summing nodes reaches the quad amplified, at about 33 uA of main current per mV, and 39 uA at the LO is already -45 dBm into 100 ohm. Amplifier A's input offset and the replica pair's own offset, copied eight times, are not trimmed. Over 30 mismatch samples the worst part reaches -32.7 to -35.2 dBm, depending on the corner, against the stretch goal of -45 dBm (run M). A nominal part, which has no offset, shows -80.1 dBm at tt (the gain bench's LO line in run T). An integrator who needs the lower figure should plan a DC offset trim at the baseband input, which is not part of this macro.
+
+## Linearity on the model
+
+The output power and IM3 against input level at each corner, and the long two-tone spectrum of the behavioural model, come from the model bench, which has not been run for this draft. `make datasheet` draws their plots once the model's records exist.
+
+## How this sheet is made
+
+| output | made by |
+|---|---|
+| gain over temperature | `make gain-temperature`, which writes build/gain_temperature/gain_temperature.csv (tools/gain_temperature.py) |
+| noise figures and spectra | `make noise` (benches/noise.sp at tt, ss_cold and ff_hot) |
+| plots in doc/datasheet/ | `make datasheet` (tools/datasheet_plots.py), after `make signoff`, `make noise`, `make gain-temperature` and the model's linearity run |
+
+`make datasheet` reads the sign-off's twotone, top and loop runs at tt, the model's two-tone record and build/linearity/linearity.csv. It stops with an error, and draws none of the missing plots, when any input is missing or unreadable. A single plot can be redrawn with `python3 tools/datasheet_plots.py --only NAME`.
