@@ -85,6 +85,14 @@ def read_figures(path):
     return figures
 
 
+def core_of(path):
+    """Which core a sign-off run simulated, from the cells it was given."""
+    cells = pathlib.Path(path).parent / "cells.spice"
+    if not cells.is_file():
+        raise InputError(f"no {cells} beside {path}, so the core's netlist is unknown")
+    return "extracted core" if "okavi_core, extracted by Magic" in cells.read_text() else "schematic core"
+
+
 def save(figure, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
@@ -116,6 +124,8 @@ def output_spectrum(record, settle):
 
 
 def plot_spectrum(path, label, colour, settle, out):
+    if label is None:
+        label = f"transistors, {core_of(path)}"
     record = load_record(path, ("time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)"))
     frequency, level, im3, window = output_spectrum(record, settle)
     floor = -140
@@ -133,7 +143,7 @@ def plot_spectrum(path, label, colour, settle, out):
 
 
 def plot_twotone(args):
-    plot_spectrum(args.twotone, "transistors, extracted core", "tab:blue", args.settle,
+    plot_spectrum(args.twotone, None, "tab:blue", args.settle,
                   args.out / "twotone.png")
 
 
@@ -146,6 +156,9 @@ def plot_twotone_model(args):
 def plot_linearity(args):
     table = read_csv(args.linearity, ("corner", "pin_dbm", "pout_dbm", "im3_dbc"))
     figure, (power, im3) = plt.subplots(1, 2, figsize=SIZE)
+    absent = [corner for corner in CORNERS if corner not in {row["corner"] for row in table}]
+    if absent:
+        raise InputError(f"{args.linearity}: no {', '.join(absent)} rows")
     order = {name: index for index, name in enumerate(CORNERS)}
     corners = sorted({row["corner"] for row in table}, key=lambda name: (order.get(name, len(order)), name))
     for corner in corners:
@@ -230,7 +243,7 @@ def plot_wakeup(args):
     rf.legend(fontsize=8, loc="upper left")
     for axis in (logic, rf):
         axis.grid(alpha=0.3)
-    figure.suptitle("Wake-up and EN falling, 5 MHz tone at -26 dBm, tt", fontsize=10)
+    figure.suptitle(f"Wake-up and EN falling, 5 MHz tone at -26 dBm, tt, {core_of(args.top)}", fontsize=10)
     save(figure, args.out / "wakeup.png")
 
 
@@ -266,7 +279,7 @@ def plot_loop(args):
     magnitude.legend(fontsize=8)
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")
-    figure.suptitle("Replica loop and common-mode loop, tt, extracted core", fontsize=10)
+    figure.suptitle(f"Replica loop and common-mode loop, tt, {core_of(args.loop_diff)}", fontsize=10)
     save(figure, args.out / "loop.png")
 
 
@@ -293,7 +306,8 @@ def plot_noise(args):
     axis.set_xlim(1e4, 1e9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, ncol=2)
-    axis.set_title("Output noise, estimate from .noise in each switching state", fontsize=10)
+    axis.set_title(f"Output noise, estimate from .noise in each switching state, {core_of(args.noise / 'tt' / 'run.log')}",
+                   fontsize=10)
     save(figure, args.out / "noise.png")
 
 
@@ -328,7 +342,7 @@ def main(argv=None):
     for name in args.only or PLOTS:
         try:
             PLOTS[name](args)
-        except InputError as error:
+        except (InputError, spectrum.SpectrumError) as error:
             print(f"datasheet_plots: {name}: {error}", file=sys.stderr)
             failed.append(name)
     if failed:

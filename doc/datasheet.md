@@ -176,7 +176,7 @@ The estimate leaves out two things. Noise that is not limited by the loop's band
 
 ## LO feedthrough
 
-With no baseband input the output carries a line at the LO frequency. Any differential offset at the summing nodes reaches the quad amplified, at about 33 uA of main current per mV, and 39 uA at the LO is already -45 dBm into 100 ohm. Amplifier A's input offset and the replica pair's own offset, copied eight times, are not trimmed. Over 30 mismatch samples the worst part reaches -32.7 to -35.2 dBm, depending on the corner, against the stretch goal of -45 dBm (run M). A nominal part, which has no offset, shows -80.1 dBm at tt (the gain bench's LO line in run T). An integrator who needs the lower figure should plan a DC offset trim at the baseband input, which is not part of this macro.
+With no baseband input the output carries a line at the LO frequency. Any differential offset at the summing nodes reaches the quad amplified, at about 33 uA of main current per mV, and 39 uA at the LO is already -45 dBm into 100 ohm. Amplifier A's input offset and the replica pair's own offset, copied eight times, are not trimmed. Over 30 mismatch samples the worst part reaches -32.7 to -35.2 dBm, depending on the corner, against the stretch goal of -45 dBm (run M). A nominal part, without mismatch, shows -80.1 dBm at tt (the gain bench's LO line in run T). An integrator who needs the lower figure should plan a DC offset trim at the baseband input, which is not part of this macro.
 
 ## Linearity on the model
 
