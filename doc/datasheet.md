@@ -21,11 +21,12 @@ R1 and R2 are both res_high_po, so the gain moves with the poly sheet resistance
 
 ```
  BBP/BBN --R2--> X --> amplifier A --> gates --+--> replica unit --> Y --R1-- VDD
-                 ^                              |                    |
-                 +------------- R2 -------------)--------------------+
-                                                +--> 8 main units --> quad --> RFP/RFN
- LO --> LO driver --> LOP/LON ------------------------------------------^
- EN, REF --> sequencer --> bias, amplifier A, LO driver enables, READY
+                 ^                             |                     |
+                 +------------ R2 -------------|---------------------+
+                                               +--> 8 main units --> quad --> RFP/RFN
+                                                                      ^
+ LO --------------------------------------------------> LO driver --> LOP/LON
+ EN, REF --> sequencer --> enables of bias, amplifier A and LO driver, READY
 ```
 
 The drawn core holds the nine units in a 3 by 3 array with the replica in the middle, and the quad below it. The block document "Converter core layout (okavi_core)" describes its floorplan.
