@@ -4,7 +4,7 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/okavi.toml
 
-.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch clean
+.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch flow clean
 
 all: seq
 
@@ -33,6 +33,10 @@ signoff: python-deps seq layout
 # one bench at one corner while designing: make sim BENCH=gain CORNER=tt
 sim: python-deps seq layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+# the sequencer through the stock OpenROAD flow, with its slack at each corner and its violations
+flow:
+	bash flow/seq_flow.sh build/flow
 
 # Longer runs outside CI, each written to one table in build/: every bench on the schematic core,
 # each block's shortest bench at the crossings, and mismatch samples at every locked corner

@@ -72,3 +72,62 @@ The trial decks raise EN at 112 ns with REF at 20 MHz (1 ns edges, 50 ohm), buff
 READY rises 1.139 us after EN in both, 22.8 cycles. With EN falling while REF is low, one cycle before ready would rise, the transistor netlist shows the clock rising 0.36 ns after EN, lo_en low 0.38 ns after EN, and the unbuffered ready never above 22 mV.
 
 With EN low and REF running at ff, 1.98 V and 85 C, the sequencer draws 4.3 nA against its 0.4 uA budget (3.7 nA with REF held high or low). The Liberty leakage of the same cells at ff, 1.95 V and 100 C sums to 0.22 uA, about twenty times what ngspice gives with the combined models at that point (9.4 nA), so the Liberty figure should not stand in for this row.
+
+## Place and route
+
+The sequencer is also placed and routed by the kit's stock OpenROAD flow (ORFS) for sky130hd, which the specification asks of the logic. flow/seq_flow.sh calls the flow's own Makefile from outside with flow/config.mk, then times the final database at each corner on its own and prints the figures. `make flow` writes everything to build/flow, and the seq_flow bench of signoff/okavi.toml runs the same script into its own run folder. The flow synthesises rtl/okavi_seq.sv itself (slang front end), so its netlist is not the one in build/seq that the analog benches use.
+
+The block is small, so the floorplan is given exactly. The die is 25.30 by 27.20 um and the core 24.38 by 21.76 um (53 sites by 8 rows), with one 2.72 um row of margin above and below and 0.46 um at the sides. The core is narrower than the platform grid's 27.2 um strap pitch, where the stock PDN stops (PDN-0185), so flow/pdn.tcl has met4 and met5 straps 1.6 um wide on a 10.88 um pitch. They start 5.44 um into the core, because a met3 via pad next to an IO pin breaks m3.2 in the KLayout deck while the router's own check passes.
+
+| setting | value | why |
+|---|---|---|
+| CORNERS | slow fast | the flow repairs every corner it has loaded, not only the typical one |
+| SLOW_LIB_FILES, FAST_LIB_FILES | ss_100C_1v60, ff_n40C_1v95 | the slow and fast Liberty of sky130_fd_sc_hd |
+| DIE_AREA, CORE_AREA | above | CORE_UTILIZATION lets the rows snap, and the PDN then fails |
+| PDN_TCL | flow/pdn.tcl | see above |
+| DONT_USE_CELLS | the platform's list plus clkdlybuf4s15_1 | the kit cell breaks licon.8a in its own layout |
+| PLACE_DENSITY | 0.95 | the core is sized to the cells, so placement may fill it |
+| HOLD_SLACK_MARGIN | 0.1 ns | repair leaves some hold margin for sign-off's own extraction |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | timing is repaired once the SDC has been read again on the built tree |
+| CTS_ARGS | the flow's default plus -dont_use_dummy_load | a dummy load makes the final report hang |
+| USE_FILL | 1 | fill cells in the rows and metal density fill (see DRC coverage below) |
+| NUM_CORES | 2 | CI may have two cores |
+
+The post-CTS step sets `::clock_tree_built`, sources the SDC again and then repairs timing and legalises. The flow unsets SDC_FILE after synthesis, so the SDC's path is passed as SEQ_SDC.
+
+### Constraints
+
+flow/okavi_seq.sdc is read by the flow and by the timing sessions of the script.
+
+| item | constraint |
+|---|---|
+| REF | clock ref, 50 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
+| derate | 0.95 early, 1.05 late, on cells and nets |
+| inputs | driven by a kit buf_2 |
+| outputs | 10 fF (a kit buffer in okavi_analog and its wire), output delay 10 ns max and 0 min |
+| EN | at most 2 ns to every flop's RESET_B, no hold check |
+
+Output delays count from the registers' mean clock arrival (`at_mean_arrival` of the sign-off tool's sdc.tcl), which is the ideal REF edge before the tree is built. EN has no clock, because it is asynchronous to REF. It resets every flop and gates the clock, and the synchroniser takes its release, so it gets only a bound on how fast the reset reaches the nine flops. The bound names the reset pins, because EN also passes the clock gate into the tree. That EN reaches the reset pins ahead of the clock edge that EN falling can make is shown by the transistor netlist run above, not by this timing.
+
+### Results
+
+The script times the final database in one OpenROAD session per corner. Each session loads only that corner's Liberty and the final database, extracts parasitics with the kit's OpenRCX rules for the corner (max at slow, min at fast), reads the SDC with the tree marked as built, and fails if check_setup finds an unclocked register, an unconstrained endpoint or an output without a delay. The bench prints the worse of the two corners.
+
+Figures from the extracted layout, `make flow` on 2026-12-20, repeated by `signoff sim signoff/okavi.toml seq_flow` with the same figures:
+
+| corner | Liberty | RC | setup slack (ns) | hold slack (ns) | REF setup slack (ns) |
+|---|---|---|---|---|---|
+| slow | ss_100C_1v60 | max | 1.355 | 0.641 | 38.273 |
+| fast | ff_n40C_1v95 | min | 1.720 | 0.161 | 39.295 |
+
+The worst setup path at both corners is the EN bound to count[2]'s RESET_B, and the worst REF path is bias_en to its output port. The worst hold path is sync[1] to bias_en. The flow's own figures, from one session with both corners loaded, were 1.366 ns setup and 0.160 ns hold. The detailed router left no violation (an empty report), and the KLayout DRC of the final GDS (`make drc` of the flow) found none.
+
+The routed block has 9 dfrtp_1, 12 other logic cells and an inverter, 3 clock buffers after the or2b gate, 5 port buffers (clkdlybuf4s25_1), 5 tap cells and 33 fill cells. The cells other than fill cover 428 um2, 81% of the 530.5 um2 core.
+
+The whole of `make flow` (flow, DRC and both timing sessions) took 73.3 s user and 14.3 s system CPU time and 76.1 s wall clock from an empty build/flow, under `/usr/bin/time`, on a host shared with other jobs.
+
+### DRC coverage
+
+The flow's KLayout deck checks only the back-end and grid rules (its FEOL switch is off) and runs on four threads, and the project can't change either without copying the deck. Two further checks were run once on the same GDS and are not part of the bench. A copy of the deck with FEOL on, on one thread, found nothing, so npc.2 next to the conb_1 tie cell did not occur here. Magic's full sky130A deck (`drc style drc(full)`) found nothing either, once clkdlybuf4s15_1 was kept out (see the note "Kit delay buffer breaks licon.8a").
+
+Note that the density fill of USE_FILL does not reach the kit's metal layers. The flow's KLayout technology file maps no fill purpose, so the 36 metal fill shapes (on met2, met3 and met4 in the DEF) land on GDS layers 7/28, 9/28 and 11/28, which sky130 does not use. The DRC therefore neither sees nor counts them, and the block has no metal fill in its GDS.
