@@ -46,5 +46,8 @@ export POST_CTS_TCL = $(FLOW_DIR)post_cts.tcl
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 # Finish
-export USE_FILL = 1
+# No metal density fill: the platform writes it to GDS layers that sky130 does not use
+# (7/28, 9/28, 11/28). Filler cells still go into the rows, and the level that places
+# the block fills its metal.
+export USE_FILL = 0
 export NUM_CORES = 2

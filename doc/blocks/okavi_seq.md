@@ -90,7 +90,7 @@ The block is small, so the floorplan is given exactly. The die is 25.30 by 27.20
 | HOLD_SLACK_MARGIN | 0.1 ns | repair leaves some hold margin for sign-off's own extraction |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | timing is repaired once the SDC has been read again on the built tree |
 | CTS_ARGS | the flow's default plus -dont_use_dummy_load | a dummy load makes the final report hang |
-| USE_FILL | 1 | fill cells in the rows and metal density fill (see DRC coverage below) |
+| USE_FILL | 0 | no metal density fill, which the platform writes to unused GDS layers (below); filler cells are placed either way |
 | NUM_CORES | 2 | CI may have two cores |
 
 The post-CTS step sets `::clock_tree_built`, sources the SDC again and then repairs timing and legalises. The flow unsets SDC_FILE after synthesis, so the SDC's path is passed as SEQ_SDC.
@@ -130,4 +130,4 @@ The whole of `make flow` (flow, DRC and both timing sessions) took 73.3 s user a
 
 The flow's KLayout deck checks only the back-end and grid rules (its FEOL switch is off) and runs on four threads, and the project can't change either without copying the deck. Two further checks were run once on the same GDS and are not part of the bench. A copy of the deck with FEOL on, on one thread, found nothing, so npc.2 next to the conb_1 tie cell did not occur here. Magic's full sky130A deck (`drc style drc(full)`) found nothing either, once clkdlybuf4s15_1 was kept out (see the note "Kit delay buffer breaks licon.8a").
 
-Note that the density fill of USE_FILL does not reach the kit's metal layers. The flow's KLayout technology file maps no fill purpose, so the 36 metal fill shapes (on met2, met3 and met4 in the DEF) land on GDS layers 7/28, 9/28 and 11/28, which sky130 does not use. The DRC therefore neither sees nor counts them, and the block has no metal fill in its GDS.
+The flow's metal density fill does not reach the kit's metal layers. With USE_FILL = 1 the flow's KLayout technology file maps no fill purpose, so the 36 metal fill shapes (on met2, met3 and met4 in the DEF) landed on GDS layers 7/28, 9/28 and 11/28, which sky130 does not use, and the DRC neither saw nor counted them. USE_FILL is therefore 0, and the block's metal is filled by the level that places it. A run with USE_FILL = 0 (`bash flow/seq_flow.sh /tmp/flowtry`) gave the same slacks, no route violation and no DRC error, with the same 33 filler cells in the rows, in 74 s of user CPU.
