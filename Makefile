@@ -4,7 +4,7 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/okavi.toml
 
-.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch clean
+.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch linearity clean
 
 all: seq
 
@@ -52,6 +52,18 @@ crossings: python-deps seq
 mismatch: python-deps seq layout
 	sh tools/sim_table.sh build/mismatch $(CONFIG) \
 	  "Extracted core, make mismatch ($(TODAY))" $(MISMATCH_RUNS)
+
+# Linearity records on the Verilog-A model at each locked corner, with the parameters that the
+# model bench fits there; a corner whose bench fails is written into the table as failed
+LINEARITY_CORNERS := tt ss_cold ff_hot
+
+linearity: python-deps seq layout
+	@rm -rf build/linearity && mkdir -p build/linearity
+	@for corner in $(LINEARITY_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/linearity/$$corner \
+	    > build/linearity/$$corner.log 2>&1 || echo "$$corner: model bench did not pass, see build/linearity/$$corner.log"; \
+	done
+	$(PYTHON) tools/model_linearity.py build/linearity $(LINEARITY_CORNERS)
 
 # the drawn converter core, and its picture for the block document
 .PHONY: layout layout-png
