@@ -266,11 +266,11 @@ def two_tones(side):
             f"vbbn5 bbn4 0 dc {{vdd/2}} sin({{vdd/2}} {-side:.9g} 5meg)\n")
 
 
-# Two-tone record: start-up skipped, 20 us kept. Steps of 25 ps, because at 100 ps the
-# resampled record shows products near -90 dBm that do not scale with the tones.
+# Two-tone record: start-up skipped, 20 us kept. At a 20 ps limit ngspice keeps every step at
+# 20 ps; at 25 ps and 100 ps its step control left products near -88 dBm that did not scale with the tones.
 TWOTONE_START = 1e-6
 TWOTONE_WINDOW = 20e-6
-TWOTONE_ANALYSIS = "tran 25p 21u 1u 25p"
+TWOTONE_ANALYSIS = "tran 20p 21u 1u 20p"
 
 
 def compile_model(root, work):
