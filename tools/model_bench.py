@@ -239,7 +239,7 @@ def transistor_gain_deck(environment, root):
 def model_deck(title, osdi, params, vdd, root, sources, analysis, record):
     card = " ".join(f"{name}={params[name]:.9g}" for name in PARAMETERS)
     return (f"* {title}\n"
-            ".option num_threads=1 vntol=1n\n"
+            ".option num_threads=1 vntol=1n reltol=1e-5\n"
             f".param vdd={vdd}\n"
             f".include {root}/benches/okavi_bench.sp\n"
             f".model okavi_model okavi {card}\n"
@@ -267,14 +267,14 @@ def two_tones(side):
 
 
 # Two-tone record: start-up skipped, 20 us kept. At a 20 ps limit ngspice keeps every step at
-# 20 ps; at 25 ps and 100 ps its step control left products near -88 dBm that did not scale with the tones.
+# 20 ps; longer limits and the default reltol leave products near -85 dBm that do not scale with the tones.
 TWOTONE_START = 1e-6
 TWOTONE_WINDOW = 20e-6
 TWOTONE_ANALYSIS = "tran 20p 21u 1u 20p"
 
 
 def compile_model(root, work):
-    osdi = os.path.join(work, "okavi.osdi")
+    osdi = os.path.abspath(os.path.join(work, "okavi.osdi"))
     result = subprocess.run(["openvaf", os.path.join(root, "model", "okavi.va"), "-o", osdi],
                             cwd=work, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.exists(osdi):
@@ -302,6 +302,7 @@ def model_twotone(work, osdi, params, vdd, root, pin_dbm, name):
 def main():
     started = time.process_time()
     work = os.environ.get("SIGNOFF_DIR")
+    work = os.path.abspath(work) if work else None
     environment = {"header": os.environ.get("SIGNOFF_HEADER"), "netlist": os.environ.get("SIGNOFF_NETLIST")}
     if not work or not environment["header"] or not environment["netlist"]:
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")

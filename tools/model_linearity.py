@@ -21,6 +21,10 @@ LAST_DBM = 10.0
 REFERENCE_DBM = -40.0
 
 
+def one_line(failure):
+    return " ".join(str(failure).split()).replace("|", "/")
+
+
 def find_params(folder, corner):
     found = glob.glob(os.path.join(folder, corner, "**", "model_params.json"), recursive=True)
     if len(found) != 1:
@@ -37,7 +41,7 @@ def find_params(folder, corner):
 
 def sweep_corner(folder, corner, root):
     fitted = find_params(folder, corner)
-    work = os.path.join(folder, corner, "records")
+    work = os.path.abspath(os.path.join(folder, corner, "records"))
     os.makedirs(work, exist_ok=True)
     osdi = model_bench.compile_model(root, work)
     params, vdd = fitted["params"], fitted["vdd"]
@@ -63,7 +67,7 @@ def sweep_corner(folder, corner, root):
                 figures = model_bench.twotone_of(os.path.join(work, name + ".dat"))
                 os.remove(os.path.join(work, name + ".dat"))
             except (model_bench.BenchError, spectrum.SpectrumError) as failure:
-                row["status"] = f"failed: {failure}"
+                row["status"] = f"failed: {one_line(failure)}"
                 rows.append(row)
                 continue
             weaker = min(figures["tone_low_dbm"], figures["tone_high_dbm"])
@@ -127,8 +131,8 @@ def main():
                 fitted, rows = sweep_corner(args.folder, corner, root)
             except (model_fit.FitError, model_bench.BenchError) as failure:
                 failed = True
-                writer.writerow({"corner": corner, "status": f"failed: {failure}"})
-                table.append(f"| {corner} | | | | | | failed: {failure} |")
+                writer.writerow({"corner": corner, "status": f"failed: {one_line(failure)}"})
+                table.append(f"| {corner} | | | | | | failed: {one_line(failure)} |")
                 continue
             for row in rows:
                 writer.writerow({key: (f"{value:.4f}" if isinstance(value, float) else value)
