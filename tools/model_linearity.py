@@ -76,6 +76,7 @@ def sweep_corner(folder, corner, root):
             if reference is None and abs(pin - REFERENCE_DBM) < 1e-9:
                 reference = gain
             row.update({"pout_dbm": weaker, "im3_dbc": figures["im3_dbc"],
+                        "im3_product_dbm": weaker + figures["im3_dbc"],
                         "pout_4mhz_dbm": figures["tone_low_dbm"], "pout_5mhz_dbm": figures["tone_high_dbm"],
                         "pin_measured_dbm": pins, "gain_db": gain,
                         "compression_db": (reference - gain) if reference is not None else float("nan"),
@@ -117,7 +118,7 @@ def main():
     args = parser.parse_args()
     root = os.getcwd()
 
-    columns = ["corner", "pin_dbm", "pout_dbm", "im3_dbc", "pout_4mhz_dbm", "pout_5mhz_dbm",
+    columns = ["corner", "pin_dbm", "pout_dbm", "im3_dbc", "im3_product_dbm", "pout_4mhz_dbm", "pout_5mhz_dbm",
                "pin_measured_dbm", "gain_db", "compression_db", "status"]
     table = ["| corner | gain at -40 dBm (dB) | IM3 at -26 dBm (dBc) | IM3 at -20 dBm (dBc) | "
              "1 dB point in, per tone (dBm) | 1 dB point out, per tone (dBm) | status |",
@@ -154,7 +155,9 @@ def main():
 
     with open(os.path.join(args.folder, "table.md"), "w") as handle:
         handle.write("Verilog-A model, parameters fitted by the model bench at each corner (make linearity). "
-                     "Two tones at 4 and 5 MHz, 20 us records; IM3 is the worst product against the weaker tone.\n\n")
+                     "Two tones at 4 and 5 MHz, 20 us records; IM3 is the worst product against the weaker tone. "
+                     "Products below about -120 dBm are the solver's floor at 20 ps steps and reltol 1e-5, "
+                     "so the IM3 below -26 dBm per tone is an upper bound (linearity.csv, im3_product_dbm).\n\n")
         handle.write("\n".join(table) + "\n")
     print("\n".join(table))
     return 1 if failed else 0
