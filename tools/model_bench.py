@@ -317,9 +317,9 @@ def main():
     gain_run = ngspice(work, "gain_transistor", transistor_gain_deck(environment, root), background=True)
     try:
         params, details = block_runs(work, environment, root)
-    finally:
-        if gain_run.poll() is None and sys.exc_info()[0] is not None:
-            gain_run.kill()
+    except BaseException:
+        gain_run.kill()
+        raise
     finish(work, "gain_transistor", gain_run)
     transistor = gain_of(os.path.join(work, "gain_transistor.dat"))
 
