@@ -143,3 +143,37 @@ on the transistor netlists in ``cells/``.
        bias diode widened), and the gain left its window as R-4 says.
      - ``make crossings`` (doc/crossings.md), and in CI the project's rows gain_hot_rhigh
        and saturation_low_supply_hot, which run the slow and fast corners at 85 C and 1.62 V.
+   * - R-5 (model, flow and drawn core)
+     - The first model fit read R1 from a single-ended sweep of Y, which also crossed the
+       shared power-down header, so R1 came out at 607 ohm and the model's gain was 1.05 dB
+       from the transistors' at tt.
+     - serious
+     - R1 is fitted from the differential conductance between YP and YN, which the header
+       does not carry (the note on the model's R1 fit).
+     - model_gain at every corner (error 0.010 dB or less), and the fault r1_at_r2_width_model,
+       which moves the fitted R1 and fails the model's gain window.
+   * - R-6
+     - The model's two-tone products sat near -88 dBm at every tone level with 100 ps and
+       25 ps steps and the default reltol, so the model's IM3 was the solver's and not the
+       circuit's.
+     - moderate
+     - 20 ps steps with reltol = 1e-5 in the model decks (the note on the model's two-tone
+       records). Below -26 dBm per tone the products still reach the solver's floor, and
+       the linearity table marks those levels as upper bounds.
+     - im3_m26_dbc of the model bench beside the transistors' im3_dbc, and ``make linearity``.
+   * - R-7
+     - The sequencer through the stock flow: the final report hung on the clock tree's dummy
+       load, the first EN bound ran through the clock gate into the tree, the kit's
+       clkdlybuf4s15_1 breaks licon.8a in its own layout, and the flow's metal fill landed on
+       GDS layers that sky130 does not use.
+     - moderate
+     - No dummy loads, an EN bound that ends at the reset pins, clkdlybuf4s15_1 in
+       DONT_USE_CELLS, and no metal fill in the block (the notes on the sequencer's flow).
+     - seq_flow bench (logic_setup, logic_hold, logic_routing and the project's logic_drc).
+   * - R-8
+     - The okavi_core configuration listed all five blocks with only the core drawn, so
+       signoff could not judge im3_extracted on the extracted core and the row stayed open.
+     - moderate
+     - The configuration lists the drawn core alone, and its two-tone deck brings in the
+       other four blocks as schematics, which the okavi configuration signs off.
+     - ``signoff run signoff/okavi_core.toml`` (im3_extracted judged after extraction).
