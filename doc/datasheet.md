@@ -1,4 +1,4 @@
-# Okavi transmit upconversion mixer (draft datasheet)
+# Okavi transmit upconversion mixer
 
 Okavi is a transmit upconversion mixer hard macro on SKY130 for a duty-cycled radio. It takes a differential baseband voltage from the transmit filter and a 200 MHz LO, and drives the upper and lower sidebands into a 100 ohm differential load with a conversion gain of about -6 dB. Two-tone IM3 is near -80 dBc at -26 dBm per tone. A wake-up sequencer brings the macro from leakage-only power-down to a settled output in 1.14 us, and READY tells the radio when it may transmit.
 
@@ -92,18 +92,18 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | M | `make mismatch`, 2026-12-20, eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
 | T | `make gain-temperature`, 2026-12-20 | extracted |
 | N | `make noise`, 2026-12-20 | extracted |
-| model | the model bench | not yet run |
+| model | the model bench in `signoff run --release signoff/okavi.toml`, 2026-12-20, and `make linearity` on the same tree | Verilog-A model, fitted at each corner from block runs on the extracted core |
 
-Runs S, E and M were made on the tree of the commit "Amplifier A block note: cascode bias", and T and N on a later tree with the same circuit.
+Runs S, E and M were made on the tree of the commit "Amplifier A block note: cascode bias", and T, N and the model runs on a later tree with the same circuit. The release run of both configurations on that later tree gave the figures of run E again, to the printed digits.
 
 | parameter | limit | corner | schematic (S) | extracted (E) | extracted, mismatch (M) | model |
 |---|---|---|---|---|---|---|
-| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.12 to -6.01 | -6.10; -6.17 to -6.08 | -6.17 to -6.08 | model bench, not yet run |
-| | | ss_cold | -6.95 | -6.96 | -7.04 to -6.94 | |
-| | | ff_hot | -5.05 | -5.05 | -5.12 to -5.02 | |
-| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -82.1; -83.5 to -81.2 | -81.0; -82.5 to -80.0 | -82.5 to -80.0 | model bench, not yet run |
-| | | ss_cold | -84.0 | -81.5 | -83.1 to -80.6 | |
-| | | ff_hot | -79.9 | -79.0 | -80.5 to -77.4 | |
+| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.12 to -6.01 | -6.10; -6.17 to -6.08 | -6.17 to -6.08 | -6.11 |
+| | | ss_cold | -6.95 | -6.96 | -7.04 to -6.94 | -6.97 |
+| | | ff_hot | -5.05 | -5.05 | -5.12 to -5.02 | -5.06 |
+| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -82.1; -83.5 to -81.2 | -81.0; -82.5 to -80.0 | -82.5 to -80.0 | -83.4 |
+| | | ss_cold | -84.0 | -81.5 | -83.1 to -80.6 | -84.7 |
+| | | ff_hot | -79.9 | -79.0 | -80.5 to -77.4 | -82.2 |
 | output 1 dB compression (dBm), single tone | at least -14 | tt | -8.81 | -8.81 | | |
 | | | ss_cold | -8.38 | -8.55 | | |
 | | | ff_hot | -9.50 | -9.50 | | |
@@ -124,11 +124,15 @@ Runs S, E and M were made on the tree of the commit "Amplifier A block note: cas
 | bias start-up (ns) | at most 400 | tt | 143 | 143 | | |
 | | | ss_cold | 157 | 157 | | |
 | | | ff_hot | 131 | 131 | | |
-| model against transistors, conversion gain (dB) | at most 0.3 | every corner | | | | model bench, not yet run |
+| model against transistors, conversion gain (dB) | at most 0.3 | tt | | | | 0.008 |
+| | | ss_cold | | | | 0.010 |
+| | | ff_hot | | | | 0.005 |
 | LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -34.1 (worst of 30) | -56.1 to -34.1 | |
 | | | ss_cold | | | -60.4 to -35.2 | |
 | | | ff_hot | | | -74.9 to -32.7 | |
-| IM3 at -20 dBm per tone (dBc, stretch) | at most -40 | every corner | | | | model bench, not yet run |
+| IM3 at -20 dBm per tone (dBc, stretch) | at most -40 | tt | | | | -72.2 |
+| | | ss_cold | | | | -73.6 |
+| | | ff_hot | | | | -69.3 |
 
 The active power limit applies at tt; the other corners are given for information. Power-down current is judged at ff_hot, where leakage is highest.
 
@@ -181,7 +185,23 @@ With no baseband input the output carries a line at the LO frequency. Any differ
 
 ## Linearity on the model
 
-The output power and IM3 against input level at each corner, and the long two-tone spectrum of the behavioural model, come from the model bench, which has not been run for this draft. `make datasheet` draws their plots once the model's records exist.
+Records long enough for a full linearity sweep would take hours on the transistors, so they are made on the behavioural model (model/okavi.va). The model bench fits its parameters at each corner from short block runs on the extracted core and checks its gain against a transistor run of its own. Its gain agrees within 0.010 dB at every corner, against the specification's 0.3 dB. The block document "Okavi behavioural model" gives the equations and the fit.
+
+`make linearity` runs the model bench at each corner and then two-tone records of 20 us on the model, from -40 dBm per tone upward until the output has compressed by 1 dB:
+
+| corner | gain at -40 dBm (dB) | IM3 at -26 dBm (dBc) | IM3 at -20 dBm (dBc) | 1 dB point in, per tone (dBm) | 1 dB point out, per tone (dBm) |
+|---|---|---|---|---|---|
+| tt | -6.11 | -83.4 | -72.2 | -7.3 | -14.4 |
+| ss_cold | -6.97 | -84.7 | -73.6 | -6.3 | -14.2 |
+| ff_hot | -5.06 | -82.2 | -69.2 | -8.4 | -14.5 |
+
+These are two-tone figures. The envelope of two equal tones peaks 6 dB above either tone, so each tone compresses about 6 dB below the single-tone op1db of the transistor table. IM3 stays under -40 dBc up to -12 dBm per tone at ff_hot (-44.9 dBc) and -10 dBm at ss_cold (-44.0 dBc), and at tt it reaches -38.6 dBc at -10 dBm. The model steps the level by 2 dB, and the 1 dB points above are interpolated between steps. Below -26 dBm per tone the IM3 products fall under about -120 dBm, which is the floor of the model's transient at its 20 ps step, so the figures there are upper bounds and the curve is flat rather than falling 2 dB per dB.
+
+![Output power and IM3 against input level, model](datasheet/linearity.png)
+
+The model's spectrum at -26 dBm per tone, from the tt model bench of the release run, shows the same products as the transistor spectrum above, at a lower floor because the record is 20 times longer. The plot script measures -83.2 dBc on its own resampling of the record, and the bench -83.4 dBc.
+
+![Two-tone spectrum, model](datasheet/twotone_model.png)
 
 ## How this sheet is made
 
