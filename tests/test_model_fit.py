@@ -8,23 +8,18 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.dirname(__file__))
 import model_fit  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 # reading records
 
 def test_read_table_by_name(tmp_path):
     path = tmp_path / "sweep.dat"
-    write_table(path, ["v-sweep", "amps", "other"], [np.arange(20.0), 2 * np.arange(20.0), -np.arange(20.0)])
+    write_wrdata(path, ["v-sweep", "amps", "other"], [np.arange(20.0), 2 * np.arange(20.0), -np.arange(20.0)])
     table = model_fit.read_table(path, ["other", "amps"], 16)
     assert table["amps"][3] == 6.0
     assert table["other"][3] == -3.0
@@ -37,14 +32,14 @@ def test_read_table_missing_file(tmp_path):
 
 def test_read_table_missing_column(tmp_path):
     path = tmp_path / "sweep.dat"
-    write_table(path, ["v-sweep", "amps"], [np.arange(20.0), np.arange(20.0)])
+    write_wrdata(path, ["v-sweep", "amps"], [np.arange(20.0), np.arange(20.0)])
     with pytest.raises(model_fit.FitError):
         model_fit.read_table(path, ["amps", "other"])
 
 
 def test_read_table_short_record(tmp_path):
     path = tmp_path / "sweep.dat"
-    write_table(path, ["v-sweep", "amps"], [np.arange(5.0), np.arange(5.0)])
+    write_wrdata(path, ["v-sweep", "amps"], [np.arange(5.0), np.arange(5.0)])
     with pytest.raises(model_fit.FitError):
         model_fit.read_table(path, ["amps"], 16)
 

@@ -8,18 +8,13 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+sys.path.insert(0, os.path.dirname(__file__))
 import spectrum  # noqa: E402
+from wrdata import write_wrdata  # noqa: E402
 
 LO = 200e6
 START = 100e-9
 WINDOW = 200e-9
-
-
-def write_record(path, columns, names):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def uneven_time(stop):
@@ -37,8 +32,8 @@ def mixer_record(path, in_peak, usb_peak, lsb_peak=0.0, lo_peak=0.0, common=0.0,
            + lo_peak * np.sin(2 * np.pi * LO * time))
     pin = in_peak * np.sin(2 * np.pi * tone * time)
     cm = common * np.sin(2 * np.pi * (LO + tone) * time)
-    write_record(path, [time, 1.5 + cm + out / 2, 1.5 + cm - out / 2, 0.9 + pin / 2, 0.9 - pin / 2],
-                 ["time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)"])
+    write_wrdata(path, ["time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)"],
+                 [time, 1.5 + cm + out / 2, 1.5 + cm - out / 2, 0.9 + pin / 2, 0.9 - pin / 2])
 
 
 def run(measure, path):
@@ -81,8 +76,8 @@ def twotone_record(path, tones, products):
     for amplitude, offset in zip(products, offsets):
         out = out + amplitude * np.cos(2 * np.pi * (LO + offset) * time + 1.0)
     pin = 0.0224 * (np.sin(2 * np.pi * low * time) + np.sin(2 * np.pi * high * time))
-    write_record(path, [time, 1.5 + out / 2, 1.5 - out / 2, 0.9 + pin / 2, 0.9 - pin / 2],
-                 ["time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)"])
+    write_wrdata(path, ["time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)"],
+                 [time, 1.5 + out / 2, 1.5 - out / 2, 0.9 + pin / 2, 0.9 - pin / 2])
 
 
 def twotone(path):
@@ -144,7 +139,7 @@ def test_missing_file_fails(tmp_path):
 def test_missing_vector_fails(tmp_path):
     path = tmp_path / "gain.dat"
     time = uneven_time(400e-9)
-    write_record(path, [time, time * 0, time * 0], ["time", "v(rfp)", "v(bbp)"])
+    write_wrdata(path, ["time", "v(rfp)", "v(bbp)"], [time, time * 0, time * 0])
     assert spectrum.main(["gain", str(path), "--start", "1e-7", "--window", "2e-7"]) == 2
 
 
@@ -182,8 +177,8 @@ def wake_record(path, ready_at, sideband_from, vdd=1.8, enable_at=100e-9, disabl
     out = np.where(time >= sideband_from, 0.0112, 0.0) * np.cos(2 * np.pi * 205e6 * time)
     en = np.where((time >= enable_at) & (time < disable_at), vdd, 0.0)
     ready = np.where((time >= ready_at) & (time < disable_at), vdd, 0.0)
-    write_record(path, [time, 1.5 + out / 2, 1.5 - out / 2, 0.9 + pin / 2, 0.9 - pin / 2, en, ready],
-                 ["time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)", "v(en)", "v(ready)"])
+    write_wrdata(path, ["time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)", "v(en)", "v(ready)"],
+                 [time, 1.5 + out / 2, 1.5 - out / 2, 0.9 + pin / 2, 0.9 - pin / 2, en, ready])
 
 
 def wake(path):
