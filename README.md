@@ -93,7 +93,7 @@ The benches print more than the rows hold. At tt on the extracted core the repli
 
 At the crossings between the locked corners ("Okavi at the crossing corners" in doc/, `make crossings`) every block works and every row is met on the schematic. The gain has no room left there: -4.502 dB with the resistors low at -40 C on slow transistors and -7.497 dB with them high at 85 C on fast transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window (the note "Gain window filled by the resistor spread at the crossings"), so half the parts would miss it at those crossings over mismatch, and the case is listed in signoff/pending.
 
-The sign-off of both configurations took 7.1 minutes of wall time on eight cores and 37 CPU-minutes of user time (`time make signoff`), and its ngspice runs add up to 35.6 minutes of analysis time over 84 runs, the longest 2.0 minutes (tools/cputime.py). The note "CI time of the okavi configuration" has the run-by-run figures.
+The clean-clone CI run of the commit "Tests share one wrdata writer" (`.ci/run` with HOME unset, 2026-12-20) took 9.6 minutes of wall time on eight cores and 52.6 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 41.8 minutes of analysis time over 87 runs, the longest 2.3 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The note "CI time of the okavi configuration" has the run-by-run figures.
 
 ## Ports
 

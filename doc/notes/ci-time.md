@@ -73,3 +73,7 @@ A second pass of the new gain, twotone, compression and powerdown decks at tt, m
 For the later parts we assume that the extracted core makes every run that contains it twice as slow, the upper end of the expected 1.5 to 2. That is every bench but bias and lodrv (the loop bench holds the core too), so the okavi configuration would take about 2520 s (42 min). The okavi_core configuration adds the twotone bench at three corners at the same slowdown, about 270 s (4.5 min). The model bench should add well under a minute, since a 20 us two-tone record of a throw-away Verilog-A model took about 2 s on this machine. The stock flow took 1.5 to 3 minutes on four threads for a throw-away sequencer of the same size, so we allow 12 CPU-minutes for the sequencer's flow. The whole CI run would then be about 59 CPU-minutes, and the longest run the top bench on the extracted core, about 3 minutes.
 
 The clean-clone CI run printed 1218 s for a top run that printed 214.5 s here, and 3387 s for 30 lo_leak samples that printed about 20 s each here, both about 5.7 times longer. Because the printed figure is wall-clock time, this is most likely that host running more ngspice jobs than it had free cores, but it was not measured there. If a host really is that much slower per run, the estimate above grows by the same factor. The largest single item is now the twotone bench with its samples (495 s), and after the core is drawn the twotone runs of both configurations will be about a third of the total.
+
+## With the model and the flow
+
+The clean-clone CI run of the commit "Tests share one wrdata writer" (`.ci/run`, HOME unset, 2026-12-20), with the model bench at three corners, its fault at three corners and the sequencer's flow added, took 52.6 CPU-minutes of user time and 1.3 of system time (`times`), in 9.6 minutes of wall time on eight cores. The ngspice analysis time of the plain decks was 41.8 minutes over 87 runs, the longest the top bench at tt with 2.3 minutes (tools/cputime.py). The model bench printed 71 to 78 s of CPU a corner (its cpu_s figure, in the release run of the same tree), and the flow took 74 s of user CPU (`/usr/bin/time` on `flow/seq_flow.sh`). A two-core machine would need about half an hour of wall time for the same work.
