@@ -24,7 +24,7 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 ## Results
 
-Both configurations end SIGNOFF PASS, and so does `signoff run --release` on each (2026-12-20, on the tree of the commit "Datasheet with the model's figures, its linearity and spectrum plots"): okavi passed lock, spec (28 of 28 items) and faults (4 of 4) in 9.5 minutes of wall time and 55 CPU-minutes of user time on eight cores, and okavi_core passed lock, drc, lvs, pex, spec and its layout fault. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
+Both configurations end SIGNOFF PASS, and so does `signoff run --release` on each (2026-12-20, on the tree of the commit "Review entries for the model, the flow and the drawn core's configuration"): okavi passed lock, spec (28 of 28 items) and faults (4 of 4) in 9.5 minutes of wall time and 55 CPU-minutes of user time on eight cores, and okavi_core passed lock, drc, lvs, pex, spec and its layout fault. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
 
 The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other four blocks are transistor netlists with estimated wire loads between them. The sequencer is routed by the stock OpenROAD flow. Each row below has up to three sets of figures:
 
@@ -93,7 +93,7 @@ The benches print more than the rows hold. At tt on the extracted core the repli
 
 At the crossings between the locked corners ("Okavi at the crossing corners" in doc/, `make crossings`) every block works and every row is met on the schematic. The gain has no room left there: -4.502 dB with the resistors low at -40 C on slow transistors and -7.497 dB with them high at 85 C on fast transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window (the note "Gain window filled by the resistor spread at the crossings"), so half the parts would miss it at those crossings over mismatch, and the case is listed in signoff/pending.
 
-The clean-clone CI run of the commit "Tests share one wrdata writer" (`.ci/run` with HOME unset, 2026-12-20) took 9.6 minutes of wall time on eight cores and 52.6 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 41.8 minutes of analysis time over 87 runs, the longest 2.3 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The note "CI time of the okavi configuration" has the run-by-run figures.
+The clean-clone CI run of the commit "Tests share one wrdata writer" (`.ci/run` with HOME unset, 2026-12-20) ended SIGNOFF PASS for both configurations, with 50 tests passed and no failure in the sequencer's testbench. It took 9.6 minutes of wall time on eight cores and 52.6 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 41.8 minutes of analysis time over 87 runs, the longest 2.3 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The note "CI time of the okavi configuration" has the run-by-run figures.
 
 ## Ports
 
