@@ -106,14 +106,13 @@ def save(figure, path):
 
 # two-tone spectrum
 
-def output_spectrum(record, settle):
+def output_spectrum(record, settle, points):
     """Output spectrum in dBm per tone into 100 ohm over the longest whole number of microseconds."""
     time = record["time"]
     window = math.floor((time[-1] - settle) * 1e6 + 1e-6) * 1e-6
     if window < 1e-6:
         raise InputError(f"record of {time[-1] * 1e6:.2f} us holds no whole microsecond after {settle * 1e9:.0f} ns")
     start = time[-1] - window
-    points = int(round(window / 50e-12))
     out = spectrum.resample(time, record["v(rfp)"] - record["v(rfn)"], start, window, points)
     frequency = np.fft.rfftfreq(points, window / points)
     peak = 2.0 * np.abs(np.fft.rfft(out)) / points
@@ -123,11 +122,11 @@ def output_spectrum(record, settle):
     return frequency, level, im3, window
 
 
-def plot_spectrum(path, label, colour, settle, out):
+def plot_spectrum(path, label, colour, settle, points, out):
     if label is None:
         label = f"transistors, {core_of(path)}"
     record = load_record(path, ("time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)"))
-    frequency, level, im3, window = output_spectrum(record, settle)
+    frequency, level, im3, window = output_spectrum(record, settle, points)
     floor = -140
     band = (frequency > 188e6) & (frequency < 212e6) & (level > floor)
     figure, axis = plt.subplots(figsize=SIZE)
@@ -143,12 +142,13 @@ def plot_spectrum(path, label, colour, settle, out):
 
 
 def plot_twotone(args):
-    plot_spectrum(args.twotone, None, "tab:blue", args.settle,
-                  args.out / "twotone.png")
+    # the same grid as the twotone bench's measurement, so the title's IM3 is the bench's
+    plot_spectrum(args.twotone, None, "tab:blue", args.settle, 1 << 14, args.out / "twotone.png")
 
 
 def plot_twotone_model(args):
-    plot_spectrum(args.model_twotone, "model", "tab:orange", args.settle, args.out / "twotone_model.png")
+    # likewise the model bench's grid
+    plot_spectrum(args.model_twotone, "model", "tab:orange", args.settle, 1 << 19, args.out / "twotone_model.png")
 
 
 # linearity against input level

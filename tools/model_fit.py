@@ -4,31 +4,23 @@ import math
 
 import numpy as np
 
+import spectrum
+
 
 class FitError(Exception):
     pass
 
 
 def read_table(path, names, min_rows=1):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    """Named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except OSError as error:
-        raise FitError(f"cannot read {path} ({error.strerror})") from None
-    except ValueError as error:
-        raise FitError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < min_rows or data.shape[1] != len(header):
-        raise FitError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(header)} names")
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: non-finite values")
-    columns = {}
+        columns = spectrum.load_wrdata(str(path), min_rows)
+    except (spectrum.SpectrumError, OSError) as error:
+        raise FitError(str(error)) from None
     for name in names:
-        if name not in header:
-            raise FitError(f"{path}: no column {name} (have {', '.join(header)})")
-        columns[name] = data[:, header.index(name)]
-    return columns
+        if name not in columns:
+            raise FitError(f"{path}: no column {name} (have {', '.join(columns)})")
+    return {name: columns[name] for name in names}
 
 
 def _checked(*arrays):

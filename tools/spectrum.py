@@ -13,7 +13,7 @@ class SpectrumError(Exception):
     pass
 
 
-def load_wrdata(path):
+def load_wrdata(path, min_rows=16):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     if not os.path.exists(path):
         raise SpectrumError(f"no waveform file {path}")
@@ -25,7 +25,7 @@ def load_wrdata(path):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise SpectrumError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 16 or data.shape[1] != len(header):
+    if data.shape[0] < min_rows or data.shape[1] != len(header):
         raise SpectrumError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns "
                             f"for {len(header)} names")
     if not np.all(np.isfinite(data)):

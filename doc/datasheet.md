@@ -199,7 +199,7 @@ These are two-tone figures. The envelope of two equal tones peaks 6 dB above eit
 
 ![Output power and IM3 against input level, model](datasheet/linearity.png)
 
-The model's spectrum at -26 dBm per tone, from the tt model bench of the release run, shows the same products as the transistor spectrum above, at a lower floor because the record is 20 times longer. The plot script measures -83.2 dBc on its own resampling of the record, and the bench -83.4 dBc.
+The model's spectrum at -26 dBm per tone, from the tt model bench of the release run, shows the same products as the transistor spectrum above, at a lower floor because the record is 20 times longer.
 
 ![Two-tone spectrum, model](datasheet/twotone_model.png)
 
