@@ -93,7 +93,7 @@ The benches print more than the rows hold. At tt on the extracted core the repli
 
 At the crossings between the locked corners ("Okavi at the crossing corners" in doc/, `make crossings`) every block works and every row is met on the schematic. The gain has no room left there: -4.502 dB with the resistors low at -40 C on slow transistors and -7.497 dB with them high at 85 C on fast transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window (the note "Gain window filled by the resistor spread at the crossings"), so half the parts would miss it at those crossings over mismatch, and the case is listed in signoff/pending.
 
-The clean-clone CI run of the commit "Tests share one wrdata writer" (`.ci/run` with HOME unset, 2026-12-20) ended SIGNOFF PASS for both configurations, with 50 tests passed and no failure in the sequencer's testbench. It took 9.6 minutes of wall time on eight cores and 52.6 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 41.8 minutes of analysis time over 87 runs, the longest 2.3 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The note "CI time of the okavi configuration" has the run-by-run figures.
+The clean-clone CI run of the commit "Model fit reads records through the spectrum reader; datasheet spectra use the benches' grids" (`.ci/run` with HOME unset, 2026-12-20) ended SIGNOFF PASS for both configurations, with 50 tests passed and no failure in the sequencer's testbench. It took 10.4 minutes of wall time on eight cores and 55.5 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 44.3 minutes of analysis time over 87 runs, the longest 2.4 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The note "CI time of the okavi configuration" has the run-by-run figures.
 
 ## Ports
 
