@@ -76,4 +76,4 @@ The clean-clone CI run printed 1218 s for a top run that printed 214.5 s here, a
 
 ## With the model and the flow
 
-The clean-clone CI run of the commit "Model fit reads records through the spectrum reader; datasheet spectra use the benches' grids" (`.ci/run`, HOME unset, 2026-12-20), with the model bench at three corners, its fault at three corners and the sequencer's flow added, took 55.5 CPU-minutes of user time (`times`), in 10.4 minutes of wall time on eight cores. The ngspice analysis time of the plain decks was 44.3 minutes over 87 runs, the longest the top bench at ff_hot with 2.4 minutes (tools/cputime.py). The model bench printed 71 to 78 s of CPU a corner (its cpu_s figure, in the release run of the same tree), and the flow took 74 s of user CPU (`/usr/bin/time` on `flow/seq_flow.sh`). A two-core machine would need about half an hour of wall time for the same work.
+The clean-clone CI run of the commit "Model fit reads records through the spectrum reader; datasheet spectra use the benches' grids" (`.ci/run`, HOME unset, 2026-12-20), with the model bench at three corners, its fault at three corners and the sequencer's flow added, took 55.5 CPU-minutes of user time (`times`), in 10.4 minutes of wall time on eight cores. The ngspice analysis time of the plain decks was 44.3 minutes over 87 runs, the longest the top bench at ff_hot with 2.4 minutes (tools/cputime.py). The model bench printed 71 to 78 s of CPU a corner (its cpu_s figure in the release run of the commit "Review entries for the model, the flow and the drawn core's configuration", with the same benches), and the flow took 74 s of user CPU (`/usr/bin/time` on `flow/seq_flow.sh`). A two-core machine would need about half an hour of wall time for the same work.
