@@ -7,10 +7,9 @@ Vsup vdd 0 {vdd}
 Vload vddl 0 {vdd}
 Vs s 0 0.25
 
-* bias current from its own bench supply
-Vibs ibs 0 3.3
-Iib ibs ibias 20u
-Rib ibs ibias 10meg
+* bias current from the host's source, the pin starting at VDD
+.include $ROOT/benches/okavi_bench.sp
+Xib ibias 0 okavi_ibias
 
 * enables, 1 ns edges through 500 ohm
 Vbe be_src 0 pwl(0 0 20n 0 21n {vdd} 1200n {vdd} 1201n 0)
@@ -49,7 +48,7 @@ Xa2 ao ampon vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 
 .control
 set num_threads=1
-save v(vdd) v(bias_en) v(amp_en) v(ampon) v(ntail) v(vsref) v(vbn) v(vbp) i(vsup) i(vnu) i(vpu) i(vs) @m.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vdd) v(ibias) v(bias_en) v(amp_en) v(ampon) v(ntail) v(vsref) v(vbn) v(vbp) i(vsup) i(vnu) i(vpu) i(vs) @m.xt1.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.2n 2000n
 
 * Event times are taken from the vectors, to the 0.2 ns step, so that no
@@ -68,6 +67,7 @@ meas tran vsr avg v(vsref) from=1100n to=1150n
 meas tran vnt avg v(ntail) from=1100n to=1150n
 meas tran itfin avg itail from=1100n to=1150n
 meas tran vds avg vdsat from=1100n to=1150n
+meas tran vpin avg v(ibias) from=1100n to=1150n
 let idd = -1
 meas tran idd avg i(vsup) from=1000n to=1150n
 
@@ -99,6 +99,9 @@ if vsr gt 0
 end
 if vnt gt 0
   echo "ntail_v = $&vnt"
+end
+if vpin gt 0
+  echo "ibias_pin_v = $&vpin"
 end
 if idd lt 0
   let idd_ua = -idd * 1e6

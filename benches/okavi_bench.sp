@@ -10,10 +10,16 @@ cloadp RFP VSS 1p
 cloadn RFN VSS 1p
 .ends okavi_rfload
 
-* 20 uA from a separate bench supply, 10 Mohm leakage
+* Host's bias source: a PMOS mirror on its own supply at VDD, so the pin never rises above
+* VDD and floats up to it in power-down. ibias carries the +/-10% tolerance.
+.param ibias=20u
 .subckt okavi_ibias IBIAS VSS
-ibench VSS IBIAS 20u
-rbench IBIAS VSS 10meg
+vsource source VSS {vdd}
+iref ref VSS {ibias}
+xdiode ref ref source source sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout IBIAS ref source source sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pad, bond and route to the pin
+cpin IBIAS VSS 1p
 .ends okavi_ibias
 
 * 200 MHz LO, 100 ps edges, 50 ohm

@@ -51,14 +51,22 @@ XSUS kick VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XSUR kick on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds kick low in power-down
 XSU VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA into 1.6 pF on VBP
 
-* IBIAS input, always connected
-XIB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail unit / 25; L=0.8 keeps the ratio within 5% over corners
+* IBIAS input switch
+* The pin floats up to the host source's compliance in power-down, so the diode hangs from it
+* through a transmission gate, and the gate line is held at VSS. Both switch devices are long
+* for leakage with the whole supply across them.
+XIBN IBIAS on ib VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries it where VDD is high
+XIBP IBIAS on_n ib VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ carries it at ss_cold, pin 0.34 V above the diode there
+XIBH ib on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate line at VSS in power-down
+
+* IBIAS input diode
+XIB ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail unit / 25; L=0.8 keeps the ratio within 5% over corners
 
 * tail line ramp
 * The NMOS of the gate is wide because at ss_cold, 1.62 V, it passes the
 * 0.84 V diode level barely above threshold. XRR then sets the ramp.
-XTGN ramp amp_en IBIAS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ settles NTAIL at ss_cold
-XTGP ramp amp_en_n IBIAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ helps at ff_hot
+XTGN ramp amp_en ib VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ settles NTAIL at ss_cold
+XTGP ramp amp_en_n ib VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ helps at ff_hot
 XRR ramp NTAIL VSS sky130_fd_pr__res_high_po w=0.69 l=30.7  $ 15 kohm into about 5 pF of tails, 135 to 160 ns rise
 XTD NTAIL amp_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 210 ns fall
 
@@ -75,7 +83,7 @@ XDH up_n on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd
 * with the resistor corner. A long diode at seven times the tail's current per square
 * drives a follower at the tail's own density, so the difference of their VGS sets
 * VSREF about 50 to 115 mV above the tail VDSAT at every corner.
-XRC rc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ copy of IBIAS; narrower copies ran 10 to 30% low
+XRC rc ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ copy of IBIAS; narrower copies ran 10 to 30% low
 XRS rp on rc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable, small drop
 XRP1 rp rp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ low VSG leaves headroom at ss_cold
 XRP2 vsd rp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ matched to XRP1
@@ -83,6 +91,7 @@ XRH rp on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1
 XVH vsd on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ follower off in power-down; left floating it leaked 16 nA at ff_hot
 XVD vsd vsd VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=5.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ its length sets the margin, about 50 to 115 mV over the corners
 XVF VDD vsd VSREF VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail density
-XVS VSREF IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ copy of IBIAS; holds VSREF at VSS in power-down
+XVS VSREF ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ copy of IBIAS
+XVP VSREF on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds VSREF at VSS in power-down
 
 .ends okavi_bias
