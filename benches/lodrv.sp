@@ -18,10 +18,10 @@ xdut vdd 0 lo lo_en lop lon okavi_lodrv
 * quad switches, two per phase, with their drains and sources held
 vrf rf 0 {vdd-0.25}
 vcd cd 0 0.65
-xquad_p1 rf lop cd 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xquad_p2 rf lop cd 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xquad_n1 rf lon cd 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xquad_n2 rf lon cd 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xquad_p1 rf lop cd 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xquad_p2 rf lop cd 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xquad_n1 rf lon cd 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xquad_n2 rf lon cd 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
 cwire_p lop 0 30f
 cwire_n lon 0 30f
 

@@ -17,5 +17,5 @@ egate gcopy 0 G S 1
 edrain dcopy 0 D S 1
 ebody bcopy 0 B S 1
 xm dcopy gcopy scopy bcopy sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xr scopy 0 bcopy sky130_fd_pr__res_high_po w=5.73 l=2.24
+xr scopy 0 bcopy sky130_fd_pr__res_high_po w=5.73 l=1.12
 .ends okavi_satprobe_unit

@@ -18,12 +18,12 @@ xsat_mb xfix.xdut.xcore.dn xfix.xdut.gn xfix.xdut.s 0 okavi_satprobe_unit
 xsat_ra xfix.xdut.xcore.rdp xfix.xdut.gp xfix.xdut.s 0 okavi_satprobe_unit
 xsat_rb xfix.xdut.xcore.rdn xfix.xdut.gn xfix.xdut.s 0 okavi_satprobe_unit
 xsat_tail xfix.xdut.s xfix.xdut.ntail 0 0 okavi_satprobe w=80 l=0.8
-xsat_q1 RFP xfix.xdut.lop xfix.xdut.xcore.dp 0 okavi_satprobe w=48 l=0.15
-xsat_q2 RFN xfix.xdut.lon xfix.xdut.xcore.dp 0 okavi_satprobe w=48 l=0.15
-xsat_q3 RFN xfix.xdut.lop xfix.xdut.xcore.dn 0 okavi_satprobe w=48 l=0.15
-xsat_q4 RFP xfix.xdut.lon xfix.xdut.xcore.dn 0 okavi_satprobe w=48 l=0.15
-xsat_sp xfix.xdut.yp VDD xfix.xdut.xcore.rdp 0 okavi_satprobe w=6 l=0.15
-xsat_sn xfix.xdut.yn VDD xfix.xdut.xcore.rdn 0 okavi_satprobe w=6 l=0.15
+xsat_q1 RFP xfix.xdut.lop xfix.xdut.xcore.dp 0 okavi_satprobe w=60 l=0.15
+xsat_q2 RFN xfix.xdut.lon xfix.xdut.xcore.dp 0 okavi_satprobe w=60 l=0.15
+xsat_q3 RFN xfix.xdut.lop xfix.xdut.xcore.dn 0 okavi_satprobe w=60 l=0.15
+xsat_q4 RFP xfix.xdut.lon xfix.xdut.xcore.dn 0 okavi_satprobe w=60 l=0.15
+xsat_sp xfix.xdut.yp VDD xfix.xdut.xcore.rdp 0 okavi_satprobe w=7.5 l=0.15
+xsat_sn xfix.xdut.yn VDD xfix.xdut.xcore.rdn 0 okavi_satprobe w=7.5 l=0.15
 
 .control
 set wr_vecnames

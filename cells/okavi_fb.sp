@@ -1,7 +1,9 @@
 * Okavi feedback network: R1 loads with their header, four R2
 .subckt okavi_fb VDD VSS BBP BBN XP XN YP YN AMPON
 * header, 25 mV drop at the 0.5 mA replica current; common to both R1, so no differential error
-xhdr H AMPOFF VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* L=0.25 because in power-down it is the only thing between VDD and the baseband pins, which a
+* sleeping filter may hold at 0 V; at L=0.15 it leaked 1.6 uA there at ff_hot.
+xhdr H AMPOFF VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.25 ad=20.3 as=20.3 pd=140.58 ps=140.58
 xinp AMPOFF AMPON VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinn AMPOFF AMPON VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

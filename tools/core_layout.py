@@ -151,8 +151,8 @@ def dummy_gate(x, y0, y1, length, tap_x):
 
 
 def resistor(x, y):
-    """res_high_po, w=5.73, l=2.24, body centred at (x, y), current along y."""
-    half_w, half_l, head = 2.865, 1.12, 2.08
+    """res_high_po, w=5.73, l=1.12, body centred at (x, y), current along y."""
+    half_w, half_l, head = 2.865, 0.56, 2.08
     top = half_l + head
     rect("poly", x - half_w, y - top, x + half_w, y + top)
     rect("polyres", x - half_w, y - half_l, x + half_w, y + half_l)
@@ -311,7 +311,7 @@ label("VSS", "met1", 1.0, ARRAY_H - 0.2)
 # RDP | VDD | YP and YN | VDD | RDN
 replica_x, replica_y = PITCH_X, UNIT_H
 gap_centre = replica_x + UNIT_W + GAP / 2
-switch_bottom, switch_w = replica_y + 26.0, 6.0
+switch_bottom, switch_w = replica_y + 24.5, 7.5
 switch_left = gap_centre - 0.15 - 2 * SD - 0.15
 strips, gates, _ = finger_row(switch_left, switch_bottom, switch_w,
                               [["RDP", ("VDD", 0.15), "YP"], ["YN", ("VDD", 0.15), "RDN"]], 0.3)
@@ -347,7 +347,7 @@ for net, x in (("YP", gap_centre - 1.0), ("VDD", gap_centre), ("YN", gap_centre 
 
 # Quad below the array, islands a b c d with each switch's two fingers mirrored about
 # the centre: every switch's centroid is the quad's centre.
-QUAD_L, QUAD_W, QUAD_GAP = 0.15, 24.0, 0.6
+QUAD_L, QUAD_W, QUAD_GAP = 0.15, 30.0, 0.6
 quad_islands = [
     ["RFP", ("LOP", QUAD_L), "DP", ("LON", QUAD_L), "RFN"],
     ["RFP", ("LON", QUAD_L), "DN", ("LOP", QUAD_L), "RFN"],
