@@ -177,3 +177,35 @@ on the transistor netlists in ``cells/``.
      - The configuration lists the drawn core alone, and its two-tone deck brings in the
        other four blocks as schematics, which the okavi configuration signs off.
      - ``signoff run signoff/okavi_core.toml`` (im3_extracted judged after extraction).
+   * - R-9 (release review)
+     - Power-down at ff_hot with the baseband pins held at 0 V by a sleeping filter: 1.61 uA
+       against 0.181 uA at VDD/2, nearly all of it through the off R1 header (W = 40,
+       L = 0.15), R1, both R2 and out of the pins.
+     - serious
+     - The header is W = 70, L = 0.25 (about 4.5 pA/um at ff_hot), with the same drop. No
+       other PMOS that is off in power-down lies between VDD and a pin: the IBIAS switch's
+       PMOS is L = 0.25 as well (the note on the header's leakage).
+     - The powerdown bench with a baseband level parameter, and the project's row
+       powerdown_current_sleeping_filter (pins at 0 V, ff_hot) beside the locked row (pins at
+       VDD/2): 0.0075 and 0.0074 uA at ff_hot.
+   * - R-10
+     - Power-down at ff_hot with the bias current applied: 19.9 uA into IBIAS throughout,
+       which the row did not count, because the input diode had no switch.
+     - serious
+     - A transmission gate in series with the IBIAS diode opens in power-down and XIBH holds
+       the gate line at VSS, and XVP now holds VSREF there. The benches drive IBIAS from a
+       PMOS mirror on its own supply at VDD, so the pin floats up to VDD in power-down, and
+       the top bench starts from there (the note on IBIAS in power-down).
+     - powerdown_current with the source's pin current added to VDD's (0.0074 uA at ff_hot,
+       of which 3e-5 uA at the pin); wake and bias_startup with the pin starting at VDD.
+   * - R-11
+     - Two-tone at ss with high resistors, 1.62 V, 85 C and IBIAS 10% high (22 uA): the
+       converter pairs 19.7 mV into triode and IM3 -66.9 dBc; amplifier A's cascodes down to
+       22 mV at ff, 1.62 V, 85 C.
+     - serious
+     - IBIAS is specified as 20 uA +/- 10%. The degeneration went from 200 to 100 ohm and the
+       quad from W = 48 to 60 (replica switches 7.5), about 50 mV more drain headroom, drawn
+       by tools/core_layout.py (the note on drain headroom, with the levers tried).
+     - saturation_low_supply_hot at 20 and 22 uA at both 1.62 V, 85 C crossings (30.5 mV
+       least, extracted core), and the project's row op1db_low_bias at 18 uA at every corner
+       (-10.35 dBm least).

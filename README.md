@@ -99,10 +99,10 @@ The clean-clone CI run of the commit "Model fit reads records through the spectr
 
 | pin | direction | use |
 |---|---|---|
-| BBP, BBN | analog in | baseband from the transmit filter, common mode VDD/2, about 40 uA per side through R2 |
+| BBP, BBN | analog in | baseband from the transmit filter, common mode VDD/2; about 34 uA of DC flows out of each pin through R2, because the summing nodes sit near 1.26 V |
 | LO | digital in | 200 MHz square wave, 0 to VDD |
 | REF | digital in | 20 MHz reference clock for the sequencer |
-| IBIAS | analog in | 20 uA into the pin; every converter tail is 25 times this current |
+| IBIAS | analog in | 20 uA +/- 10% into the pin from a current source that holds it up to 1.17 V (at 1.62 V supply); switched off in power-down, when the pin floats up to the source's compliance; every converter tail is 25 times this current |
 | EN | digital in | asynchronous enable; low is power-down |
 | RFP, RFN | analog out | open drains of the quad, to off-chip RF chokes at VDD and a 100 ohm differential load |
 | READY | digital out | high once the sequencer has released the LO |
@@ -112,7 +112,7 @@ The clean-clone CI run of the commit "Model fit reads records through the spectr
 
 | cell | contents | current at tt |
 |---|---|---|
-| okavi_bias | beta multiplier with start-up and power-down, IBIAS mirror input and tail ramp, VSREF from a VGS difference that tracks the tail VDSAT, AMPON hold | 81 uA |
+| okavi_bias | beta multiplier with start-up and power-down, switched IBIAS input and tail ramp, VSREF from a VGS difference that tracks the tail VDSAT, AMPON hold | 81 uA |
 | okavi_amp | amplifier A, NMOS-input folded cascode with a two-stage CMFB that holds S at VSREF | 0.3 mA |
 | okavi_core | eight main units and one replica unit with their tails, the quad and the replica switches, drawn by tools/core_layout.py | 4.56 mA |
 | okavi_fb | R1 loads with their power-down header, four R2 | (in the core's current) |

@@ -37,10 +37,10 @@ The drawn core holds the nine units in a 3 by 3 array with the replica in the mi
 
 | pin | direction | description |
 |---|---|---|
-| BBP, BBN | analog in | baseband input, common mode VDD/2, about 40 uA drawn per side through R2 |
+| BBP, BBN | analog in | baseband input, common mode VDD/2; about 34 uA of DC flows out of each pin into the filter |
 | LO | digital in | 200 MHz square wave, 0 to VDD |
 | REF | digital in | 20 MHz reference clock for the sequencer |
-| IBIAS | analog in | 20 uA into the pin; every converter tail runs at 25 times this current |
+| IBIAS | analog in | 20 uA +/- 10% into the pin; every converter tail runs at 25 times this current; off in power-down |
 | EN | digital in | enable, asynchronous, low is power-down |
 | READY | digital out | high once the LO is released and the output has settled |
 | RFP, RFN | analog out | open drains of the quad, to off-chip chokes at VDD and the load |
@@ -58,11 +58,17 @@ The figures below hold under these conditions, which are also the testbench's.
 | input level | -26 dBm per tone (22 mV peak differential, referred to 100 ohm) |
 | LO | 200 MHz, 0 to VDD, 100 ps edges, 50 ohm source |
 | REF | 20 MHz, 0 to VDD, 1 ns edges, 50 ohm source |
-| IBIAS | 20 uA from a separate supply |
+| IBIAS | 20 uA +/- 10% from a current source whose compliance ends at VDD (a PMOS mirror in the testbench) |
 | RF load | 100 ohm differential, 1 pF from each pin to VSS |
 | RF chokes | 1 uH with 126 ohm series (Q of 10 at 200 MHz) from each pin to VDD |
 
 The DC current of the main converter (about 2 mA per pin) flows in through the chokes, so the RF pins sit about 0.25 V below VDD in operation. The chokes are part of the supply current and of the active power below.
+
+## Bias current and baseband DC
+
+IBIAS sets every tail, so the full-scale current, the 1 dB point and the power follow it while the gain does not. The source must deliver 20 uA +/- 10% with the pin anywhere from 0.78 V (ff_hot) to 1.17 V (ss_cold with 22 uA, at 1.62 V), which leaves it about 0.45 V of headroom at the lowest supply. In power-down a switch opens in series with the IBIAS input diode, the pin draws only leakage and floats up to the source's compliance, which must not exceed VDD. The wake-up below starts from the pin at VDD. Over the whole tolerance every transistor of the signal path stays saturated at 1.62 V and 85 C, and the 1 dB point stays above -14 dBm at 18 uA.
+
+The summing nodes of amplifier A sit near 1.26 V at tt, above the baseband common mode, so about 34 uA of DC flows out of each baseband pin into the filter (gain run at tt, extracted core). The filter's output stage must sink it. In power-down the baseband pins may sit anywhere from VSS to VDD/2 (a sleeping filter), and the R1 header then leaks only picoamperes into them.
 
 ## Enable and power-down
 

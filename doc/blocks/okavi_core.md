@@ -24,13 +24,13 @@ Every unit has one row of n-fingers 20 um wide, and the two degeneration resisto
 
 The A fingers sit 2.45 um left and right of the unit centre and the B fingers 0.43 um left and right of it, so the A and B centroids coincide at the centre (A B B A). Each A finger has its drain on the outside, and the B pair shares its source, so DP and DN both have two unshared drain strips per unit and the same junction area. The tail is split into two halves at the row ends, symmetric about the centre too.
 
-The resistors are one res_high_po each (w=5.73, l=2.24) and cannot be interleaved without splitting them. They swap sides in a checkerboard instead. In the four corner units the A resistor is on the left, in the four edge units it is on the right, so the eight main A resistors and the eight main B resistors share the array centre as their centroid. The replica's own resistors are 6.7 um apart and do not share one.
+The resistors are one res_high_po each (w=5.73, l=1.12, 100 ohm) and cannot be interleaved without splitting them. They swap sides in a checkerboard instead. In the four corner units the A resistor is on the left, in the four edge units it is on the right, so the eight main A resistors and the eight main B resistors share the array centre as their centroid. The replica's own resistors are 6.7 um apart and do not share one.
 
 Each row ends in a dummy gate of the same length at the finger pitch, tied to VSS, so the outermost tail fingers see the same poly neighbourhood as the inner ones.
 
 ## Quad
 
-The quad is one row of four islands, each with two 24 um fingers at l=0.15:
+The quad is one row of four islands, each with two 30 um fingers at l=0.15:
 
 | island | strips and gates |
 |---|---|
