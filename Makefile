@@ -4,7 +4,7 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/okavi.toml
 
-.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch linearity noise gain-temperature datasheet flow clean
+.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch linearity noise ripple gain-temperature datasheet flow clean
 
 all: seq
 
@@ -69,13 +69,23 @@ linearity: python-deps seq layout
 	done
 	$(PYTHON) tools/model_linearity.py build/linearity $(LINEARITY_CORNERS)
 
-# Datasheet runs outside CI: the noise estimate and the gain over temperature at the locked corners,
-# on the extracted core unless SIM_OPTIONS=--schematic, then the plots in doc/datasheet/
+# Datasheet runs outside CI: the noise estimate, the supply ripple and the gain over temperature at
+# the locked corners, on the extracted core unless SIM_OPTIONS=--schematic, then the plots in doc/datasheet/
 DATASHEET_CORNERS := tt,ss_cold,ff_hot
+COMMA := ,
 GAIN_TEMPERATURE := signoff sim $(CONFIG) gain --corner $(DATASHEET_CORNERS) --at temp=-40,27,85 --samples 0 -j 2 $(SIM_OPTIONS)
 
 noise: python-deps seq layout
 	signoff sim $(CONFIG) noise --corner $(DATASHEET_CORNERS) --samples 0 -j 2 $(SIM_OPTIONS) --out build/noise
+
+# sidebands of 20 mV peak at 1 MHz on VDD, with their AM and PM parts
+RIPPLE := signoff sim $(CONFIG) ripple --corner $(DATASHEET_CORNERS) --samples 0 -j 2 $(SIM_OPTIONS)
+
+ripple: python-deps seq layout
+	$(RIPPLE) --out build/ripple
+	$(PYTHON) tools/ripple_table.py build/ripple/spec $(subst $(COMMA), ,$(DATASHEET_CORNERS)) \
+	  --command "$(strip $(RIPPLE)) ($(TODAY))" > build/ripple/table.md
+	@cat build/ripple/table.md
 
 gain-temperature: python-deps seq layout
 	$(GAIN_TEMPERATURE) --out build/gain_temperature/signoff

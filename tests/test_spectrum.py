@@ -208,3 +208,100 @@ def test_wake_without_ready_fails(tmp_path):
     wake_record(path, ready_at=5e-6, sideband_from=1e-6)
     with pytest.raises(spectrum.SpectrumError, match="crossing"):
         wake(path)
+
+
+def ripple_record(path, depth=0.0, deviation=0.0, am_phase=0.4, pm_phase=1.1, extra=None,
+                  ripple_peak=0.02, names=None):
+    time = uneven_time(1.16e-6)
+    ripple = 2 * np.pi * 1e6 * time
+    gain = 1 + depth * np.cos(ripple + am_phase)
+    phase = deviation * np.cos(ripple + pm_phase)
+    out = 0.011 * gain * np.cos(2 * np.pi * (LO + 5e6) * time + 0.7 + phase)
+    for offset, peak in (extra or {}).items():
+        out = out + peak * np.cos(2 * np.pi * (LO + offset) * time + 0.2)
+    pin = 0.0224 * np.sin(2 * np.pi * 5e6 * time)
+    supply = 1.8 + ripple_peak * np.sin(ripple)
+    columns = {"time": time, "v(rfp)": 1.5 + out / 2, "v(rfn)": 1.5 - out / 2,
+               "v(bbp)": 0.9 + pin / 2, "v(bbn)": 0.9 - pin / 2, "v(vdd)": supply}
+    names = names or list(columns)
+    write_wrdata(path, names, [columns[name] for name in names])
+
+
+def ripple(path):
+    args = spectrum.argparse.Namespace(
+        measure="ripple", file=str(path), start=150e-9, window=1e-6, lo=LO, tone=5e6,
+        tones=(4e6, 5e6), ripple=1e6, points=1 << 15, prefix="")
+    return spectrum.measure_ripple(spectrum.load_wrdata(str(path)), args)
+
+
+def test_ripple_am_alone(tmp_path):
+    # 1% AM puts each sideband at -46.02 dBc and no phase part
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, depth=0.01)
+    figures = ripple(path)
+    assert figures["supply_ripple_mv"] == pytest.approx(20.0, abs=0.05)
+    assert figures["ripple_am_dbc"] == pytest.approx(-46.02, abs=0.05)
+    assert figures["ripple_pm_dbc"] < -80
+    assert figures["ripple_upper_dbc"] == pytest.approx(-46.02, abs=0.05)
+    assert figures["ripple_lower_dbc"] == pytest.approx(-46.02, abs=0.05)
+    assert figures["am_pct_per_v"] == pytest.approx(50.0, rel=0.01)
+
+
+def test_ripple_pm_alone(tmp_path):
+    # 10 mrad of phase is the same sideband level as 1% AM, read as PM only
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, deviation=0.01)
+    figures = ripple(path)
+    assert figures["ripple_pm_dbc"] == pytest.approx(-46.02, abs=0.05)
+    assert figures["ripple_am_dbc"] < -80
+    assert figures["pm_deg_per_v"] == pytest.approx(math.degrees(0.01) / 0.02, rel=0.01)
+
+
+def test_ripple_am_and_pm_apart(tmp_path):
+    # 2% AM and 5 mrad PM at unrelated phases
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, depth=0.02, deviation=0.005)
+    figures = ripple(path)
+    assert figures["ripple_am_dbc"] == pytest.approx(20 * math.log10(0.01), abs=0.05)
+    assert figures["ripple_pm_dbc"] == pytest.approx(20 * math.log10(0.0025), abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.011 / 0.0224), abs=0.01)
+
+
+@pytest.mark.parametrize("lower,upper", [(2e-5, 5e-5), (5e-5, 2e-5)])
+def test_ripple_worst_sideband(tmp_path, lower, upper):
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, extra={5e6 - 1e6: lower, 5e6 + 1e6: upper})
+    figures = ripple(path)
+    assert figures["ripple_lower_dbc"] == pytest.approx(20 * math.log10(lower / 0.011), abs=0.05)
+    assert figures["ripple_upper_dbc"] == pytest.approx(20 * math.log10(upper / 0.011), abs=0.05)
+    assert figures["ripple_dbc"] == pytest.approx(20 * math.log10(5e-5 / 0.011), abs=0.05)
+
+
+@pytest.mark.parametrize("lower,upper", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_ripple_carrier_sidebands(tmp_path, lower, upper):
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, extra={-1e6: lower, 1e6: upper})
+    figures = ripple(path)
+    assert figures["carrier_ripple_dbc"] == pytest.approx(20 * math.log10(3e-6 / 0.011), abs=0.05)
+
+
+def test_ripple_without_supply_vector_fails(tmp_path):
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, depth=0.01, names=["time", "v(rfp)", "v(rfn)", "v(bbp)", "v(bbn)"])
+    assert spectrum.main(["ripple", str(path), "--start", "150e-9", "--window", "1e-6"]) == 2
+
+
+def test_ripple_quiet_supply_fails(tmp_path):
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, depth=0.01, ripple_peak=0.0)
+    with pytest.raises(spectrum.SpectrumError, match="no supply ripple"):
+        ripple(path)
+
+
+def test_ripple_garbled_data_fails(tmp_path):
+    path = tmp_path / "ripple.dat"
+    ripple_record(path, depth=0.01)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100][:20]
+    path.write_text("\n".join(lines) + "\n")
+    assert spectrum.main(["ripple", str(path), "--start", "150e-9", "--window", "1e-6"]) == 2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coherent sideband, IM3 and LO-feedthrough measurement of ngspice transients."""
+"""Coherent sideband, IM3, LO-feedthrough and supply-ripple measurement of ngspice transients."""
 
 import argparse
 import math
@@ -46,8 +46,8 @@ def resample(time, values, start, duration, points):
     return np.interp(grid, time, values)
 
 
-def amplitude(samples, duration, frequency):
-    """Peak amplitude of the tone at frequency, which must fall on a bin of the window."""
+def phasor(samples, duration, frequency):
+    """Complex peak amplitude of the tone at frequency, which must fall on a bin of the window."""
     cycles = frequency * duration
     if abs(cycles - round(cycles)) > 1e-6:
         raise SpectrumError(f"{frequency:g} Hz is not coherent with a {duration:g} s window")
@@ -55,7 +55,12 @@ def amplitude(samples, duration, frequency):
     if not 0 < index < len(samples) // 2:
         raise SpectrumError(f"{frequency:g} Hz is outside the band of the record")
     spectrum = np.fft.rfft(samples)
-    return 2.0 * abs(spectrum[index]) / len(samples)
+    return 2.0 * spectrum[index] / len(samples)
+
+
+def amplitude(samples, duration, frequency):
+    """Peak amplitude of the tone at frequency, which must fall on a bin of the window."""
+    return abs(phasor(samples, duration, frequency))
 
 
 def dbm(peak_volts, load_ohms=100.0):
@@ -134,6 +139,53 @@ def measure_lo(record, args):
     return {"lo_dbm": dbm(amplitude(out, args.window, args.lo))}
 
 
+def modulation(wanted, lower, upper):
+    """AM depth and peak phase deviation (rad) of a tone from its two first sidebands.
+
+    With a(t) = m cos(wt + p) and phi(t) = b cos(wt + q) on the tone, the upper sideband
+    against the tone is (m e^jp + j b e^jq) / 2 and the lower is (m e^-jp + j b e^-jq) / 2.
+    """
+    if abs(wanted) < 1e-6:
+        raise SpectrumError("the wanted tone is missing")
+    upper = upper / wanted
+    lower = np.conj(lower / wanted)
+    return abs(upper + lower), abs(upper - lower)
+
+
+def measure_ripple(record, args):
+    out = window(record, args, "v(rfp)", "v(rfn)")
+    pins = window(record, args, "v(bbp)", "v(bbn)")
+    if "v(vdd)" not in record:
+        raise SpectrumError(f"vector v(vdd) missing (have {', '.join(sorted(record))})")
+    supply = resample(record["time"], record["v(vdd)"], args.start, args.window, args.points)
+    ripple = amplitude(supply, args.window, args.ripple)
+    if ripple < 1e-4:
+        raise SpectrumError(f"no supply ripple at {args.ripple:g} Hz ({ripple * 1e3:.3g} mV)")
+
+    wanted_hz = args.lo + args.tone
+    wanted = phasor(out, args.window, wanted_hz)
+    lower = phasor(out, args.window, wanted_hz - args.ripple)
+    upper = phasor(out, args.window, wanted_hz + args.ripple)
+    depth, deviation = modulation(wanted, lower, upper)
+    carrier = [amplitude(out, args.window, args.lo + sign * args.ripple) for sign in (-1, 1)]
+    tone_in = amplitude(pins, args.window, args.tone)
+    if tone_in < 1e-6:
+        raise SpectrumError("no baseband tone at the pins")
+    return {
+        "gain_db": db(abs(wanted) / tone_in),
+        "usb_dbm": dbm(abs(wanted)),
+        "supply_ripple_mv": ripple * 1e3,
+        "ripple_lower_dbc": db(abs(lower) / abs(wanted)),
+        "ripple_upper_dbc": db(abs(upper) / abs(wanted)),
+        "ripple_dbc": db(max(abs(lower), abs(upper)) / abs(wanted)),
+        "ripple_am_dbc": db(depth / 2),
+        "ripple_pm_dbc": db(deviation / 2),
+        "am_pct_per_v": 100 * depth / ripple,
+        "pm_deg_per_v": math.degrees(deviation) / ripple,
+        "carrier_ripple_dbc": db(max(carrier) / abs(wanted)),
+    }
+
+
 def first_crossing(time, values, level, after, rising=True):
     """First time after `after` at which values cross level in the given direction."""
     above = values > level
@@ -184,7 +236,8 @@ def measure_wake(record, args):
     }
 
 
-MEASURES = {"gain": measure_gain, "twotone": measure_twotone, "lo": measure_lo, "wake": measure_wake}
+MEASURES = {"gain": measure_gain, "twotone": measure_twotone, "lo": measure_lo, "wake": measure_wake,
+            "ripple": measure_ripple}
 
 
 def main(argv=None):
@@ -196,6 +249,7 @@ def main(argv=None):
     parser.add_argument("--lo", type=float, default=200e6)
     parser.add_argument("--tone", type=float, default=5e6)
     parser.add_argument("--tones", type=float, nargs=2, default=(4e6, 5e6))
+    parser.add_argument("--ripple", type=float, default=1e6, help="supply ripple frequency, Hz")
     parser.add_argument("--points", type=int, default=1 << 14)
     parser.add_argument("--prefix", default="")
     args = parser.parse_args(argv)
