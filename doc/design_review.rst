@@ -205,7 +205,21 @@ on the transistor netlists in ``cells/``.
      - serious
      - IBIAS is specified as 20 uA +/- 10%. The degeneration went from 200 to 100 ohm and the
        quad from W = 48 to 60 (replica switches 7.5), about 50 mV more drain headroom, drawn
-       by tools/core_layout.py (the note on drain headroom, with the levers tried).
+       by tools/core_layout.py (the note on drain headroom, with the levers tried). The
+       higher loop gain raised the gain by 0.016 dB, so R1 went to 535 ohm to keep it centred
+       between the resistor extremes (the note on the gain at the crossings).
      - saturation_low_supply_hot at 20 and 22 uA at both 1.62 V, 85 C crossings (30.5 mV
        least, extracted core), and the project's row op1db_low_bias at 18 uA at every corner
        (-10.35 dBm least).
+   * - R-13
+     - The gain bench with 20 mV peak at 1 MHz on VDD at tt: sidebands of -47.4 and -47.3 dBc
+       around the wanted tone, while the static gain moves 0.035 dB over the supply range.
+     - moderate
+     - The sidebands are phase modulation, not AM: the LO driver's delay falls as VDD rises,
+       so the quad commutates earlier, and a DC step moves the tone's phase as much. The LO
+       swing's AM is cancelled by the replica switches, whose gates also sit at VDD. This is
+       the ordinary delay sensitivity of the inverter chain, so no circuit changed, and the
+       datasheet gives the supply rejection (the note on supply ripple, with the per-block
+       runs).
+     - ``make ripple`` (benches/ripple.sp with the AM and PM split of tools/spectrum.py) at
+       the three locked corners, recorded in the datasheet; not in CI.

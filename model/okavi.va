@@ -9,7 +9,7 @@ module okavi(VDD, VSS, BBP, BBN, LO, RFP, RFN);
     electrical XP, XN, YP, YN, G, LAG;
 
     // feedback network
-    parameter real r1 = 534 from (0:inf);
+    parameter real r1 = 535 from (0:inf);
     parameter real r2 = 10e3 from (0:inf);
 
     // converter units

@@ -4,7 +4,7 @@ Okavi is a transmit upconversion mixer hard macro on SKY130 for a duty-cycled ra
 
 The replica loop is the point of the design. Amplifier A drives the gates of the replica unit and of the eight main units together. Each summing node X has one R2 to a baseband pin and one R2 to the replica load node Y, so the loop holds Y at minus the input and the replica carries the input over R1 in parallel with R2. The main converter copies that current eight times at the same gate, source and drain voltages, and the quad passes its fundamental with the 2/pi factor of a square wave:
 
-    G = N (2/pi) R_L (1/R1 + 1/R2),  N = 8, R_L = 50 ohm, R1 = 534 ohm, R2 = 10 kohm  ->  -5.98 dB
+    G = N (2/pi) R_L (1/R1 + 1/R2),  N = 8, R_L = 50 ohm, R1 = 535 ohm, R2 = 10 kohm  ->  -6.00 dB
 
 Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot). R1 is chosen to centre the gain between the resistor extremes, including the crossings where the high resistor corner meets 85 C.
 
@@ -135,7 +135,7 @@ Run the tests (measurement code and the sequencer's testbench):
 
     make test
 
-`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate) and `make gain-temperature` (gain at -40, 27 and 85 C at each corner). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
+`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate), `make ripple` (the sidebands of 20 mV of supply ripple at 1 MHz, split into AM and PM) and `make gain-temperature` (gain at -40, 27 and 85 C at each corner). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
 
 | folder | contents |
 |---|---|

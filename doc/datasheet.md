@@ -6,7 +6,7 @@ Okavi is a transmit upconversion mixer hard macro on SKY130 for a duty-cycled ra
 
 The baseband voltage is turned into current by a source-degenerated NMOS pair, and a replica loop makes that conversion linear. Amplifier A drives the gates of one replica unit and of eight main units together. Each summing node X of amplifier A sees one R2 from the baseband pin and one R2 from the replica load node Y, so the loop holds Y at minus the input, and the replica then carries the input over R1 in parallel with R2. The eight main units copy that current at the same gate, source and drain voltages, and an NMOS quad commutes it at the LO rate into the RF pins. The gain is therefore set by the unit count, the 2/pi of square-wave switching and a resistor ratio:
 
-    G = N (2/pi) R_L (1/R1 + 1/R2) = 8 x 0.637 x 50 ohm x (1/534 + 1/10k) = 0.50 (-5.98 dB)
+    G = N (2/pi) R_L (1/R1 + 1/R2) = 8 x 0.637 x 50 ohm x (1/535 + 1/10k) = 0.50 (-6.00 dB)
 
 R1 and R2 are both res_high_po, so the gain moves with the poly sheet resistance and its temperature coefficient, and with little else. The load R_L is half of the external 100 ohm.
 

@@ -23,3 +23,7 @@ The lossless span at the crossings is 2.96 dB against a 3.0 dB window, and the q
 The gain was centred, which is all that the specification's devices allow. R1 is now 534 ohm (l = 8.13 instead of 8.24), which raises the gain by about 0.09 dB at every corner. `make crossings` then gives -7.497 dB at ff_hot_rhigh and -4.502 dB at ss_cold_rlow (schematic, see doc/crossings.md), both inside the window by 0.003 dB or less. The mismatch sigma of the gain is about 0.05 dB, so about half the parts would still fall outside at those two crossings, and the case stays listed in signoff/pending with these figures. At the locked corners the nominal gain now sits 0.54 dB above -7.5 dB at ss_cold and 0.55 dB below -4.5 dB at ff_hot on the extracted core (`make signoff`).
 
 We also looked at making R1 from short segments, whose heads carry no temperature coefficient in the model. Ten segments would cut R1's coefficient to about 220 ppm/K and the crossing span by about 0.3 dB, but each head has about 2.6% sigma of mismatch at this width in the model, and ten of them add about 0.06 dB to the gain's mismatch sigma of about 0.05 dB, which costs most of what the span gains. The change was not made. A trim of R1 would close the case and is outside the specification.
+
+## After the drain headroom change
+
+Halving the converters' degeneration for the bias tolerance (the note on drain headroom) raised the unit transconductance and with it the loop gain, so the gain rose by about 0.016 dB at every corner, and ss_cold_rlow gave -4.486 dB, outside the window. R1 moved to 535 ohm (l = 8.15) to centre it again, and `signoff sim crossings/okavi_crossings.toml gain --corner ss_cold_rlow,ff_hot_rhigh --samples 0` now gives -4.504 and -7.499 dB (schematic).
