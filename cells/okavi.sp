@@ -1,6 +1,7 @@
-* Okavi macro: analog level, wake-up sequencer and its output buffers
+* Okavi macro: analog level, supply detector, wake-up sequencer and its output buffers
 .subckt okavi VDD VSS BBP BBN LO REF IBIAS EN RFP RFN READY
-xseq VDD VSS EN REF SEQ_BIAS SEQ_AMP SEQ_LO SEQ_READY okavi_seq
+xpor VDD VSS EN EN_SEQ okavi_por
+xseq VDD VSS EN_SEQ REF SEQ_BIAS SEQ_AMP SEQ_LO SEQ_READY okavi_seq
 xbuf_bias SEQ_BIAS VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
 xbuf_amp SEQ_AMP VSS VSS VDD VDD AMP_EN sky130_fd_sc_hd__buf_2
 xbuf_lo SEQ_LO VSS VSS VDD VDD LO_EN sky130_fd_sc_hd__buf_2
@@ -11,4 +12,5 @@ xanalog VDD VSS BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN okavi_analog
 cw_bias_en BIAS_EN VSS 20f
 cw_amp_en AMP_EN VSS 20f
 cw_lo_en LO_EN VSS 20f
+cw_en_seq EN_SEQ VSS 10f
 .ends okavi

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Markdown table of the power-up runs and the sequencer's power-up states in Icarus."""
+
+import argparse
+import pathlib
+import re
+import sys
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CASES = {"0.0": "EN low through the ramp", "1.0": "EN tied high"}
+FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
+NEEDED = ["release_v", "state_code_release", "unresolved_release", "outputs_code_ramp", "legal_ramp",
+          "ready_us", "idd_ramp_peak_ma",
+          "idd_after_ramp_ma", "idd_end_ma", "rf_ramp_peak_v", "rf_peak_v"]
+POR_FIGURES = ["reset_from_v", "release_v", "en_delay_ns", "powerdown_na", "enabled_ua"]
+STATE_FIGURES = ["states", "legal_states", "normal_sequence", "ready_at_power_up", "early_ready",
+                 "out_of_order", "never_complete", "never_complete_with_ready"]
+
+
+def read_figures(path):
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def outputs_text(code):
+    bits = int(code)
+    names = ["bias_en", "amp_en", "lo_en", "ready"]
+    high = [name for index, name in enumerate(names) if bits >> index & 1]
+    return ", ".join(high) if high else "none"
+
+
+def flops_text(figures):
+    code = int(figures["state_code_release"])
+    unresolved = int(figures["unresolved_release"])
+    text = f"{bin(code).count('1')} of 9"
+    return text + (f", {unresolved} unresolved" if unresolved else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="build/powerup, with por/, signoff/ and states.log in it")
+    parser.add_argument("--title", default="")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.folder)
+    missing = []
+
+    lines = [args.title, ""] if args.title else []
+    lines += ["| corner | enable held low from (V) | released at (V) | EN to the sequencer (ns) | "
+              "current with EN low (nA) | with EN high (uA) |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        log = folder / "por" / "spec" / "por" / corner / "run.log"
+        if not log.exists():
+            missing.append(f"detector at {corner}: no {log}")
+            continue
+        figures = read_figures(log)
+        absent = [name for name in POR_FIGURES if name not in figures]
+        if absent:
+            missing.append(f"detector at {corner}: {', '.join(absent)} not printed")
+            continue
+        lines.append(f"| {corner} | {figures['reset_from_v']:.3f} | {figures['release_v']:.3f} | "
+                     f"{figures['en_delay_ns']:.2f} | "
+                     f"{figures['powerdown_na']:.3f} | {figures['enabled_ua']:.2f} |")
+    lines.append("")
+    lines += ["| corner | case | VDD at release (V) | flops set at release | outputs high 20 ns after the ramp | "
+              "legal | READY (us) | READY after EN (us) | supply peak in the ramp (mA) | after the ramp (mA) | "
+              "at the end (mA) | RF from VDD in the ramp (V) | whole run (V) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for case, label in CASES.items():
+            log = folder / "signoff" / "spec" / "powerup" / f"{corner}_en_high_{case}" / "run.log"
+            if not log.exists():
+                missing.append(f"{corner} {label}: no {log}")
+                continue
+            figures = read_figures(log)
+            absent = [name for name in NEEDED if name not in figures]
+            if case == "0.0" and "wake_us" not in figures:
+                absent.append("wake_us")
+            if absent:
+                missing.append(f"{corner} {label}: {', '.join(absent)} not printed")
+                continue
+            wake = f"{figures['wake_us']:.3f}" if case == "0.0" else ""
+            lines.append(
+                f"| {corner} | {label} | {figures['release_v']:.3f} | {flops_text(figures)} | "
+                f"{outputs_text(figures['outputs_code_ramp'])} | {'yes' if figures['legal_ramp'] else 'no'} | "
+                f"{figures['ready_us']:.3f} | {wake} | {figures['idd_ramp_peak_ma']:.3f} | "
+                f"{figures['idd_after_ramp_ma']:.3f} | {figures['idd_end_ma']:.3f} | "
+                f"{figures['rf_ramp_peak_v']:.3f} | {figures['rf_peak_v']:.3f} |")
+
+    states = folder / "states.log"
+    if states.exists():
+        figures = read_figures(states)
+        absent = [name for name in STATE_FIGURES if name not in figures]
+        if absent:
+            missing.append(f"{states}: {', '.join(absent)} not printed")
+        else:
+            lines += ["", "| RTL power-up states with EN high | count |", "|---|---|"]
+            lines += [f"| {name.replace('_', ' ')} | {figures[name]:.0f} |" for name in STATE_FIGURES]
+    else:
+        missing.append(f"no {states}")
+
+    print("\n".join(lines))
+    if missing:
+        for item in missing:
+            print(f"powerup_table: {item}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
