@@ -76,17 +76,23 @@ save i(vdd) v(half) v(ready_rel) v(seq_rel) v(en_rel) v(rfp_exc) v(rfn_exc)
 tran 100p $&tstop 0 200p
 let failed = 0
 
-* Sequencer state just before the detector releases it and 20 ns after the ramp
+* Sequencer state just before the detector releases it for good and 20 ns after the ramp
 * The code weighs bias_en 1, amp_en 2, lo_en 4, ready 8, sync[0] 16, sync[1] 32 and count 64.
 * A flop more than 10% of the supply from both rails is counted as unresolved, because with no
 * noise in the simulation a latch can sit balanced until a clock edge or the reset moves it.
-* The release is looked for from 0.5 V, below which no gate has a defined output.
+* The release is looked for from 0.5 V, below which no gate has a defined output. An earlier
+* rise than the last one is a glitch of the enable, and its supply is printed as first_rise_v.
 let thalf_volt = tramp*0.5/vsupply
+let tfirst = -1
 let trelease = -1
-meas tran trelease when v(seq_rel)=0 rise=1 from=thalf_volt
+meas tran tfirst when v(seq_rel)=0 rise=1 from=thalf_volt
+meas tran trelease when v(seq_rel)=0 rise=last from=thalf_volt
 if trelease gt 0
+  meas tran first_v find v(half) at=tfirst
   meas tran release_v find v(half) at=trelease
+  let first_v = 2*first_v
   let release_v = 2*release_v
+  echo "first_rise_v = $&first_v"
   echo "release_v = $&release_v"
 else
   echo "Error: the sequencer's enable never rose"

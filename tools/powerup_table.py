@@ -9,7 +9,7 @@ import sys
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CASES = {"0.0": "EN low through the ramp", "1.0": "EN tied high"}
 FIGURE = re.compile(r"^([a-z_0-9]+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$")
-NEEDED = ["release_v", "state_code_release", "unresolved_release", "outputs_code_ramp", "legal_ramp",
+NEEDED = ["first_rise_v", "release_v", "state_code_release", "unresolved_release", "outputs_code_ramp", "legal_ramp",
           "ready_us", "idd_ramp_peak_ma",
           "idd_after_ramp_ma", "idd_end_ma", "rf_ramp_peak_v", "rf_peak_v"]
 POR_FIGURES = ["reset_from_v", "release_v", "en_delay_ns", "powerdown_na", "enabled_ua"]
@@ -31,6 +31,13 @@ def outputs_text(code):
     names = ["bias_en", "amp_en", "lo_en", "ready"]
     high = [name for index, name in enumerate(names) if bits >> index & 1]
     return ", ".join(high) if high else "none"
+
+
+def release_text(figures):
+    text = f"{figures['release_v']:.3f}"
+    if abs(figures["first_rise_v"] - figures["release_v"]) > 1e-3:
+        text += f" (first rise at {figures['first_rise_v']:.3f})"
+    return text
 
 
 def flops_text(figures):
@@ -66,8 +73,8 @@ def main(argv=None):
                      f"{figures['powerdown_na']:.3f} | {figures['enabled_ua']:.2f} |")
     lines.append("")
     lines += ["| corner | case | VDD at release (V) | flops set at release | outputs high 20 ns after the ramp | "
-              "legal | READY (us) | READY after EN (us) | supply peak in the ramp (mA) | after the ramp (mA) | "
-              "at the end (mA) | RF from VDD in the ramp (V) | whole run (V) |",
+              "legal | READY (us) | READY after EN (us) | supply peak in the ramp (mA) | "
+              "20 to 100 ns after the ramp (uA) | at the end (mA) | RF from VDD in the ramp (mV) | whole run (V) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         for case, label in CASES.items():
@@ -84,11 +91,11 @@ def main(argv=None):
                 continue
             wake = f"{figures['wake_us']:.3f}" if case == "0.0" else ""
             lines.append(
-                f"| {corner} | {label} | {figures['release_v']:.3f} | {flops_text(figures)} | "
+                f"| {corner} | {label} | {release_text(figures)} | {flops_text(figures)} | "
                 f"{outputs_text(figures['outputs_code_ramp'])} | {'yes' if figures['legal_ramp'] else 'no'} | "
                 f"{figures['ready_us']:.3f} | {wake} | {figures['idd_ramp_peak_ma']:.3f} | "
-                f"{figures['idd_after_ramp_ma']:.3f} | {figures['idd_end_ma']:.3f} | "
-                f"{figures['rf_ramp_peak_v']:.3f} | {figures['rf_peak_v']:.3f} |")
+                f"{figures['idd_after_ramp_ma'] * 1e3:.3g} | {figures['idd_end_ma']:.2f} | "
+                f"{figures['rf_ramp_peak_v'] * 1e3:.1f} | {figures['rf_peak_v']:.3f} |")
 
     states = folder / "states.log"
     if states.exists():

@@ -73,6 +73,54 @@ READY rises 1.139 us after EN in both, 22.8 cycles. With EN falling while REF is
 
 With EN low and REF running at ff, 1.98 V and 85 C, the sequencer draws 4.3 nA against its 0.4 uA budget (3.7 nA with REF held high or low). The Liberty leakage of the same cells at ff, 1.95 V and 100 C sums to 0.22 uA, about twenty times what ngspice gives with the combined models at that point (9.4 nA), so the Liberty figure should not stand in for this row.
 
+## Power-up
+
+EN is the only reset of the nine flops. A host register that resets low holds them in reset while VDD ramps, but a part that is always on will often have EN tied high, and then the flops start in whatever state the transistors fall into. We ran the RTL from each of the 512 power-up states with EN high and REF running (tb/okavi_seq_powerup_tb.sv). Only 24 of them are states of the sequence. READY is high at once in 256 of them, and in 200 it stays high while amp_en or lo_en never rises, because the counter stops once READY is set. Such a part reports ready and never transmits until EN is pulsed low (the note "Sequencer stuck with READY high after power-up with EN tied high").
+
+A rule on EN would be broken in ordinary use, so the macro has its own supply detector, okavi_por, between the EN pin and the sequencer. It passes EN as EN_SEQ once VDD has passed about one PMOS threshold, and holds EN_SEQ low below that, which resets every flop. The RTL and the flow are unchanged, and the sequencer's EN port is now driven by EN_SEQ.
+
+| device | size (W/L, um) | role |
+|---|---|---|
+| XPD | 2/1 PMOS, gate on EN's inverse | pulls the detector node up once VDD passes its threshold |
+| XNDA, XNDB | 0.42/8 NMOS each, in series, gates at VDD | long pull-down that holds the node low below the threshold |
+| XPH | 0.42/1 PMOS, gate on the NAND output | hysteresis once EN_SEQ is high |
+| NAND and inverter | logic sizes, PMOS at L = 0.35 | EN_SEQ = EN and the detector node |
+
+With EN low, XPD is off, so the detector draws only leakage in power-down, and EN rising reaches the sequencer within 2 ns. With EN high it draws 2.9 to 4.2 uA through the pull-down.
+
+### Figures
+
+The detector bench (benches/por.sp) runs the detector alone with EN tied high, VDD rising over 10 us and the sequencer's transistor netlist as load. A second copy on a steady supply has EN raised from 50 ohm for the delay and the current. Figures from `make powerup`, schematic:
+
+| corner | enable held low from (V) | released at (V) | EN to the sequencer (ns) | current with EN low (nA) | with EN high (uA) |
+|---|---|---|---|---|---|
+| tt | 0.700 | 1.051 | 1.06 | 0.010 | 3.54 |
+| ss_cold | 0.856 | 1.198 | 1.78 | 0.008 | 2.89 |
+| ff_hot | 0.588 | 0.913 | 0.76 | 0.032 | 4.23 |
+
+"Held low from" is the supply above which EN_SEQ stays below 10% of VDD up to the release. Below it the detector node follows VDD, but no gate has a defined output there either. The release sits 0.42 V below the lowest supply at ss_cold.
+
+The power-up bench (benches/powerup.sp) runs the whole macro with the sequencer as kit cells at transistor level, so the flops power up as transistors. VDD ramps from 0 to the corner's supply in 1 us, which is what a load switch gives when it closes onto the radio's charged rail and the hardest case for the chokes. A regulator's soft start is slower, and the flops see that as the same rise. The host's baseband, LO, REF and IBIAS mirror are on the same rail and scale with it, and LO and REF run throughout. With EN low through the ramp, EN rises 112 ns after it. With EN tied high, EN follows VDD. "Flops set at release" is read 5 ns before EN_SEQ rises, and a legal state is one that the sequence passes through from reset.
+
+Figures from `make powerup` on the extracted core, except the row of ff_hot with EN tied high, which comes from `signoff sim signoff/okavi.toml powerup --corner ff_hot --samples 0 --at en_high=1` after the bench learned to tell a glitch of the enable from its release:
+
+| corner | case | VDD at release (V) | flops set at release | outputs high 20 ns after the ramp | legal | READY (us) | READY after EN (us) | supply peak in the ramp (mA) | 20 to 100 ns after the ramp (uA) | at the end (mA) | RF from VDD in the ramp (mV) | whole run (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | EN low through the ramp | 1.800 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.097 | 0.38 | 5.07 | 2.8 | 0.280 |
+| tt | EN tied high | 1.084 | 0 of 9 | bias_en | yes | 1.752 |  | 0.901 | 384 | 5.09 | 2.8 | 0.281 |
+| ss_cold | EN low through the ramp | 1.620 | 0 of 9 | none | yes | 2.253 | 1.140 | 0.082 | 0.358 | 4.64 | 4.7 | 0.258 |
+| ss_cold | EN tied high | 1.224 | 0 of 9 | bias_en | yes | 1.903 |  | 0.540 | 264 | 4.81 | 4.7 | 0.264 |
+| ff_hot | EN low through the ramp | 1.980 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.112 | 0.581 | 5.25 | 2.4 | 0.277 |
+| ff_hot | EN tied high | 0.953 (first rise at 0.700) | 0 of 9 | bias_en, amp_en | yes | 1.602 |  | 1.267 | 760 | 5.26 | 2.4 | 0.268 |
+
+In both cases every flop is reset when EN_SEQ rises for the last time, and the state 20 ns after the ramp is legal. With EN tied high, READY comes 1.12 to 1.15 us after the detector lets go, part way up the ramp, and the macro draws 0.3 to 0.8 mA at the end of the ramp because the bias is already on. The RF pins stay within 5 mV of VDD during the ramp, and their largest distance from VDD over the whole run is 0.26 to 0.28 V, as in the top bench, and is set when the LO is enabled.
+
+At ff_hot with EN tied high, EN_SEQ rose once at 0.70 V and fell again before the release at 0.95 V. The flops were reset again before the release, so it did no harm here, but it means the 1 us ramp moves the detector node in the range where the 10 us ramp holds it low. The note on the power-up state has what is known of it.
+
+### Integration
+
+EN may be tied high or driven from a host register, and no order between EN and VDD is needed. READY tells the host that the sequence has run, not that VDD is within 1.62 to 1.98 V. With EN tied high and a supply that rises more slowly than about 0.6 V/us (a ramp to 1.8 V longer than about 3 us), READY can come before VDD has reached 1.62 V, so a host that starts transmitting on READY should also wait for its own supply-good signal. A supply dip that does not go below the detector's threshold leaves the sequencer running, and we have not simulated a dip that does.
+
 ## Place and route
 
 The sequencer is also placed and routed by the kit's stock OpenROAD flow (ORFS) for sky130hd, which the specification asks of the logic. flow/seq_flow.sh calls the flow's own Makefile from outside with flow/config.mk, then times the final database at each corner on its own and prints the figures. `make flow` writes everything to build/flow, and the seq_flow bench of signoff/okavi.toml runs the same script into its own run folder. The flow synthesises rtl/okavi_seq.sv itself (slang front end), so its netlist is not the one in build/seq that the analog benches use.
