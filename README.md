@@ -103,7 +103,7 @@ The clean-clone CI run of the commit "Model fit reads records through the spectr
 | LO | digital in | 200 MHz square wave, 0 to VDD |
 | REF | digital in | 20 MHz reference clock for the sequencer |
 | IBIAS | analog in | 20 uA +/- 10% into the pin from a current source that holds it up to 1.17 V (at 1.62 V supply); switched off in power-down, when the pin floats up to the source's compliance; every converter tail is 25 times this current |
-| EN | digital in | asynchronous enable; low is power-down |
+| EN | digital in | asynchronous enable; low is power-down; may be high while VDD ramps, or tied high |
 | RFP, RFN | analog out | open drains of the quad, to off-chip RF chokes at VDD and a 100 ohm differential load |
 | READY | digital out | high once the sequencer has released the LO |
 | VDD, VSS | supply | 1.62 to 1.98 V |
@@ -118,10 +118,11 @@ The clean-clone CI run of the commit "Model fit reads records through the spectr
 | okavi_fb | R1 loads with their power-down header, four R2 | (in the core's current) |
 | okavi_lodrv | gated LO input, two matched inverter chains, high-overlap output stage | 0.15 mA |
 | okavi_analog | the five leaves with estimated wire loads between them | |
-| okavi | okavi_analog, the sequencer's gate netlist and its output buffers | |
+| okavi_por | supply detector that holds the sequencer's enable low until VDD has passed about 0.9 to 1.2 V | 3.5 uA with EN high, leakage with EN low |
+| okavi | okavi_analog, the supply detector, the sequencer's gate netlist and its output buffers | |
 | okavi (model/okavi.va) | Verilog-A model of the signal path: input network with both R2, one-pole loop, tail-limited converter with a cubic term, N main units, LO lag and quad as a tanh of the LO voltage, offset current | |
 
-The sequencer (rtl/okavi_seq.sv) counts REF cycles after a two-flop synchroniser: bias_en, then amp_en 8 cycles later, lo_en 8 cycles after that and READY 4 cycles after lo_en. EN low clears every flop at once, and the REF gate holds the internal clock still in power-down. The sequencer is also placed and routed on sky130hd by the stock OpenROAD flow (flow/), with 1.355 ns of setup slack and 0.161 ns of hold slack at the worse of the slow and fast corners with a 5% derate, no routing violation and no DRC error. The tail gate line ramps over about 140 ns when amp_en rises, and AMPON keeps amplifier A, the bias and the R1 header on after EN falls until the tails have ramped down, so the main current never steps into the chokes.
+The sequencer (rtl/okavi_seq.sv) counts REF cycles after a two-flop synchroniser: bias_en, then amp_en 8 cycles later, lo_en 8 cycles after that and READY 4 cycles after lo_en. EN low clears every flop at once, and the REF gate holds the internal clock still in power-down. The supply detector okavi_por passes EN to the sequencer only once VDD has passed about one PMOS threshold, so every flop starts from reset after power-up even with EN tied high, and no order between VDD and EN is needed (the note on the sequencer's power-up state). The sequencer is also placed and routed on sky130hd by the stock OpenROAD flow (flow/), with 1.355 ns of setup slack and 0.161 ns of hold slack at the worse of the slow and fast corners with a 5% derate, no routing violation and no DRC error. The tail gate line ramps over about 140 ns when amp_en rises, and AMPON keeps amplifier A, the bias and the R1 header on after EN falls until the tails have ramped down, so the main current never steps into the chokes.
 
 ## Using the repository
 

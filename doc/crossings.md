@@ -17,23 +17,23 @@ The benches are bias (okavi_bias), lodrv (okavi_lodrv), loop (okavi_amp and the 
 
 ## Results
 
-Schematic, `make crossings` on 2026-12-20 (tree at the commit "Amplifier A block note: cascode bias"):
+Schematic, `make crossings` on 2026-12-20 (tree at the commit "Supply detector release row on the por bench", with the 100 ohm degeneration, the W = 60 quad, R1 at 535 ohm and the switched IBIAS input):
 
 | row | unit | ss_hi_cold | ss_lo_hot | ff_lo_hot | ff_hi_cold | ss_cold_rlow | ff_hot_rhigh | tt_rhigh | tt_rlow | limit |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bias_startup | ns | 152.3 | 149.0 | 108.8 | 126.4 | 122.2 | 157.8 | 155.9 | 125.9 | at most 400 |
-| op1db | dBm | -8.06 | -9.97 | -9.54 | -9.21 | -8.69 | -8.88 | -8.59 | -9.23 | at least -14 |
-| gain | dB | -6.932 | -7.454 | -5.110 | -4.533 | -4.502 | -7.497 | -7.204 | -4.753 | -7.5 to -4.5 |
-| s_follows_vsref | mV | -0.21 | 0.19 | 0.48 | -0.02 | -0.35 | 0.65 | 0.12 | 0.06 | -10 to 10 |
-| lo_crossing | V | 0.202 | 0.249 | 0.163 | 0.097 | 0.243 | 0.110 | 0.192 | 0.192 | at least 0 |
-| loop_phase_margin | deg | 66.6 | 73.8 | 77.2 | 73.3 | 72.8 | 72.1 | 70.5 | 74.3 | at least 55 |
-| cmfb_phase_margin | deg | 73.4 | 75.0 | 70.8 | 69.0 | 68.4 | 75.7 | 75.0 | 69.8 | at least 55 |
-| im3 | dBc | -85.5 | -71.7 | -77.5 | -77.0 | -79.9 | -83.9 | -83.9 | -79.9 | at most -40 |
-| saturation | mV | 67.1 | 24.6 | 53.1 | 67.9 | 50.0 | 108.0 | 81.4 | 81.2 | at least 0 |
+| bias_startup | ns | 152.9 | 149.2 | 109.5 | 126.4 | 122.9 | 158.0 | 156.3 | 126.3 | at most 400 |
+| op1db | dBm | -8.02 | -8.99 | -9.50 | -9.20 | -8.72 | -8.85 | -8.55 | -9.23 | at least -14 |
+| gain | dB | -6.938 | -7.459 | -5.092 | -4.539 | -4.502 | -7.497 | -7.205 | -4.754 | -7.5 to -4.5 |
+| s_follows_vsref | mV | -0.20 | 0.19 | 0.49 | -0.02 | -0.35 | 0.66 | 0.12 | 0.06 | -10 to 10 |
+| lo_crossing | V | 0.169 | 0.224 | 0.136 | 0.061 | 0.215 | 0.077 | 0.162 | 0.162 | at least 0 |
+| loop_phase_margin | deg | 64.3 | 71.1 | 76.0 | 71.9 | 71.3 | 70.4 | 68.7 | 73.0 | at least 55 |
+| cmfb_phase_margin | deg | 73.6 | 75.3 | 70.6 | 69.1 | 68.1 | 76.0 | 75.2 | 69.6 | at least 55 |
+| im3 | dBc | -84.1 | -81.1 | -77.6 | -76.0 | -78.9 | -83.0 | -83.4 | -79.2 | at most -40 |
+| saturation | mV | 65.4 | 66.3 | 71.3 | 65.1 | 47.7 | 105.5 | 79.2 | 79.0 | at least 0 |
 
 Every block works at every crossing and every row is met. The gain is the row with no room left. It sits 0.002 dB inside the window with the resistors low at -40 C on slow transistors and 0.003 dB inside with them high at 85 C on fast transistors, so the mismatch spread of about 0.05 dB sigma puts about half the parts outside at those two crossings. The note "Gain window filled by the resistor spread at the crossings" has the analysis, and signoff/pending lists the case.
 
-The least saturation margin is 24.6 mV, at ss_lo_hot, where the converter pairs' drains are lowest. IM3 is also at its worst there (-71.7 dBc), 31 dB inside the limit.
+The least saturation margin is now 47.7 mV, at ss_cold_rlow, where the tails sit lowest. Before the drain headroom change it was 24.6 mV at ss_lo_hot, set by the converter pairs (the note on drain headroom). The wider quad loads the LO driver more, so the LO crossing margin fell from 0.097 to 0.061 V at ff_hi_cold, its least.
 
 ## Failures found and mended
 

@@ -87,6 +87,21 @@ The loop settles while the quad gates are still held high, so the output is vali
 
 The wake-up plot comes from the top run of `make signoff` at tt (whole circuit with the sequencer under co-simulation, extracted core, 2026-12-20).
 
+## Power-up
+
+A supply detector holds the sequencer in reset until VDD has passed about one PMOS threshold (0.91 V at ff_hot, 1.05 V at tt and 1.20 V at ss_cold on a 10 us ramp), so EN may be tied high or driven from a host register, and no order between VDD, IBIAS and EN is needed. With EN tied high the sequence starts at the release and READY rises about 1.15 us later. With EN low through the ramp nothing starts, the macro draws under 0.5 uA once the ramp has ended, and the wake-up from EN is the normal 1.14 us. The RF pins stay within 5 mV of VDD during a 1 us ramp (run P).
+
+| corner | case | VDD at release (V) | READY (us from the start of the 1 us ramp) | READY after EN (us) | RF pins from VDD, whole run (V) |
+|---|---|---|---|---|---|
+| tt | EN low through the ramp | | 2.252 | 1.140 | 0.283 |
+| tt | EN tied high | 1.084 | 1.752 | | 0.283 |
+| ss_cold | EN low through the ramp | | 2.253 | 1.140 | 0.260 |
+| ss_cold | EN tied high | 1.224 | 1.903 | | 0.266 |
+| ff_hot | EN low through the ramp | | 2.252 | 1.140 | 0.290 |
+| ff_hot | EN tied high | 0.953 | 1.602 | | 0.281 |
+
+READY tells the host that the sequence has run, not that VDD is in range. With EN tied high and a supply that rises more slowly than about 0.6 V/us (a ramp to 1.8 V longer than about 3 us), READY can come before VDD has reached 1.62 V, so a host that transmits on READY should also wait for its own supply-good signal. A supply dip that stays above the detector's threshold leaves the sequencer running, and a dip below it has not been simulated. At ff_hot with EN tied high the detector's output rose once at 0.70 V and fell again before its release at 0.95 V; every flop was clear again before the release and the sequence ran normally.
+
 ## Electrical characteristics
 
 Every figure is from a transistor simulation, on the core's schematic or on its extracted layout, or from the behavioural model. The other four blocks are schematics with estimated wire loads in every run. The corners are tt (1.80 V, 27 C, typical resistors), ss_cold (slow transistors, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast transistors, 1.98 V, 85 C, low resistors and capacitors). A range is the spread of the mismatch samples; a single figure is the nominal run.
@@ -98,6 +113,8 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | M | `make mismatch`, 2026-12-20, eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
 | T | `make gain-temperature`, 2026-12-20 | extracted |
 | N | `make noise`, 2026-12-20 | extracted |
+| P | `make powerup`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
+| R | `make ripple`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
 | model | the model bench in `signoff run --release signoff/okavi.toml`, 2026-12-20, and `make linearity` on the same tree | Verilog-A model, fitted at each corner from block runs on the extracted core |
 
 Runs S, E and M were made on the tree of the commit "Amplifier A block note: cascode bias", and T, N and the model runs on a later tree with the same circuit. The release run of both configurations on that later tree gave the figures of run E again, to the printed digits.
@@ -184,6 +201,20 @@ All figures are from run N (extracted core). At tt and 5 MHz, amplifier A's inpu
 The estimate leaves out two things. Noise that is not limited by the loop's bandwidth, such as the converter devices' own, also folds onto the sidebands from near the LO's harmonics. Even if all of the remaining 18% were of that kind, the estimate would rise by only 1.0 dB. Noise that the quad and the LO driver add while the quad switches is not estimated at all.
 
 ![Output noise](datasheet/noise.png)
+
+## Supply ripple
+
+Ripple on VDD reaches the output mainly as phase modulation. The LO driver's delay falls as VDD rises, so the quad commutates earlier and the output tone's phase follows the supply. The LO swing into the quad also makes AM, but the replica switches, whose gates sit at VDD as well, make the opposite AM, and the two nearly cancel. With 20 mV peak at 1 MHz on VDD and the RF chokes (run R), the sidebands around the wanted tone are:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worse ripple sideband (dBc) | -47.1 | -38.3 | -53.3 |
+| AM part (dBc) | -81.8 | -78.8 | -83.3 |
+| PM part (dBc) | -47.1 | -38.3 | -53.4 |
+| gain modulation (% per V) | 0.81 | 1.14 | 0.69 |
+| phase modulation (deg per V) | 25.3 | 69.4 | 12.3 |
+
+The sidebands scale with the ripple amplitude (10 mV gave -53.3 dBc at tt in the design review's run), and the phase follows a DC step of VDD just as it follows ripple. An integrator who needs the sidebands of 20 mV of ripple under -50 dBc at every corner must keep the macro's VDD cleaner than about 5 mV at ss_cold. The LO, baseband and IBIAS sources were kept quiet in this run, because in a radio they come from other blocks.
 
 ## LO feedthrough
 
