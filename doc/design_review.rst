@@ -207,7 +207,9 @@ on the transistor netlists in ``cells/``.
        quad from W = 48 to 60 (replica switches 7.5), about 50 mV more drain headroom, drawn
        by tools/core_layout.py (the note on drain headroom, with the levers tried). The
        higher loop gain raised the gain by 0.016 dB, so R1 went to 535 ohm to keep it centred
-       between the resistor extremes (the note on the gain at the crossings).
+       between the resistor extremes (the note on the gain at the crossings). The cost is a
+       wider spread over mismatch: 0.256 dB of gain at tt instead of 0.095 dB, and the worst
+       untrimmed LO feedthrough sample at -30.2 dBm instead of -32.7 dBm (``make mismatch``).
      - saturation_low_supply_hot at 20 and 22 uA at both 1.62 V, 85 C crossings (30.5 mV
        least, extracted core), and the project's row op1db_low_bias at 18 uA at every corner
        (-10.35 dBm least).
