@@ -24,76 +24,91 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 ## Results
 
-Both configurations end SIGNOFF PASS, and so does `signoff run --release` on each (2026-12-20, on the tree of the commit "Review entries for the model, the flow and the drawn core's configuration"): okavi passed lock, spec (28 of 28 items) and faults (4 of 4) in 9.5 minutes of wall time and 55 CPU-minutes of user time on eight cores, and okavi_core passed lock, drc, lvs, pex, spec and its layout fault. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
+Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (`.ci/run` with HOME unset, 2026-12-20): okavi passed spec (31 of 31 items) and faults (4 of 4), and okavi_core passed drc, lvs, pex, spec and its layout fault. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice. The CI run of the next commit, which only moves one fault to the nominal gain row and drops three runs (below), ended SIGNOFF PASS as well.
 
-The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other four blocks are transistor netlists with estimated wire loads between them. The sequencer is routed by the stock OpenROAD flow. Each row below has up to three sets of figures:
+The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other blocks are transistor netlists with estimated wire loads between them. The sequencer is routed by the stock OpenROAD flow. Each row below has up to three sets of figures:
 
 - Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20. okavi_analog carries only the wiring between blocks, so these runs leave out the core's own wiring (about 140 fF on each gate line and 230 fF on S in the extraction).
-- Extracted: the extracted core, from `make signoff` (`signoff run` of signoff/okavi.toml and signoff/okavi_core.toml) on 2026-12-20, made again to the printed digits by the release runs above. CI runs the same command on a clean clone. The sequencer's slacks and violations are those of its routed layout with extracted parasitics, from the seq_flow bench of the release run.
-- Model: the Verilog-A model (model/okavi.va) with its parameters fitted by the model bench at each corner from block runs on the extracted core, in the release run of signoff/okavi.toml. The model's IM3 at -26 dBm is its im3_m26_dbc.
+- Extracted: the extracted core, from `make signoff` (`signoff run` of signoff/okavi.toml and signoff/okavi_core.toml) in the CI run above. The sequencer's slacks and violations are those of its routed layout with extracted parasitics, from the seq_flow bench of the same run.
+- Model: the Verilog-A model (model/okavi.va) with its parameters fitted by the model bench at each corner from block runs on the extracted core, in the same run. The model's IM3 at -26 dBm is its im3_m26_dbc.
 
-The schematic and extracted runs were made on the same circuit, the tree of the commit "Amplifier A block note: cascode bias"; the circuit has not changed since.
+Every run named here was made on the tree of the commit "Supply detector release row on the por bench" or a later one with the same circuit: the 100 ohm degeneration and W = 60 quad of the bias tolerance work, R1 at 535 ohm, the switched IBIAS input, the longer R1 header and the supply detector.
 
 Mismatch samples are taken at tt in these runs, so the im3 and gain rows show the range of the eight tt samples at tt and the nominal figure at the other corners. `make mismatch` adds samples at the extreme corners (below).
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | model tt | model ss_cold | model ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| im3 (dBc) | at most -40 | -83.5 to -81.2 | -84.0 | -79.9 | -82.5 to -80.0 | -81.5 | -79.0 | -83.4 | -84.7 | -82.2 | twotone |
-| op1db (dBm) | at least -14 | -8.81 | -8.38 | -9.50 | -8.81 | -8.55 | -9.50 | | | | compression |
-| gain (dB) | -7.5 to -4.5 | -6.12 to -6.01 | -6.95 | -5.05 | -6.17 to -6.08 | -6.96 | -5.05 | -6.11 | -6.97 | -5.06 | gain |
+| im3 (dBc) | at most -40 | -82.3 to -80.4 | -83.2 | -78.9 | -81.5 to -79.8 | -80.9 | -78.9 | -83.7 | -84.7 | -80.6 | twotone |
+| op1db (dBm) | at least -14 | -8.79 | -8.33 | -9.47 | -8.80 | -8.47 | -9.47 | | | | compression |
+| gain (dB) | -7.5 to -4.5 | -6.17 to -6.00 | -6.96 | -5.05 | -6.26 to -6.00 | -6.96 | -5.05 | -6.11 | -6.97 | -5.06 | gain |
 | wake (us) | at most 2.0 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | | | | top |
-| powerdown_current (uA) | at most 2.0, ff_hot | | | 0.181 | | | 0.181 | | | | powerdown |
-| active_power (mW) | at most 12, tt | 9.17 | (8.08) | (10.35) | 9.14 | (8.03) | (10.35) | | | | gain |
-| loop_phase_margin (deg) | at least 55 | 72.2 | 68.5 | 75.4 | 74.0 | 70.7 | 76.8 | | | | loop |
+| powerdown_current (uA, VDD and the IBIAS source) | at most 2.0, ff_hot | | | 0.0075 | | | 0.0074 | | | | powerdown |
+| active_power (mW) | at most 12, tt | 9.20 | (8.03) | (10.43) | 9.18 | (7.98) | (10.43) | | | | gain |
+| loop_phase_margin (deg) | at least 55 | 70.6 | 66.2 | 74.2 | 72.5 | 68.5 | 75.7 | | | | loop |
 | function_tt (dB) | -7.5 to -4.5, tt | -6.10 | | | -6.10 | | | | | | top |
-| function (dB) | -7.5 to -4.5 | -6.10 | -6.95 | -5.05 | -6.10 | -6.96 | -5.05 | | | | top |
-| cmfb_phase_margin (deg) | at least 55 | 72.9 | 73.7 | 70.4 | 71.5 | 72.4 | 69.0 | | | | loop |
-| bias_startup (ns) | at most 400 | 143 | 157 | 131 | 143 | 157 | 131 | | | | bias |
-| model_gain (dB, model against its own transistor run) | at most 0.3 | | | | | | | 0.008 | 0.010 | 0.005 | model |
+| function (dB) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.96 | -5.05 | | | | top |
+| cmfb_phase_margin (deg) | at least 55 | 73.0 | 73.4 | 70.3 | 71.7 | 72.1 | 68.9 | | | | loop |
+| bias_startup (ns) | at most 400 | 144 | 158 | 131 | 143 | 158 | 131 | | | | bias |
+| model_gain (dB, model against its own transistor run) | at most 0.3 | | | | | | | 0.009 | 0.011 | 0.008 | model |
 | logic_bench (failures) | 0 | 0 | | | 0 | | | | | | seq_bench |
 | logic_reset (unknown outputs) | 0 | 0 | | | 0 | | | | | | seq_bench |
 | logic_setup, logic_hold (ns), logic_routing | slack at least 0, no violation | | | | 1.355, 0.161, 0 (routed) | | | | | | seq_flow |
-| lo_feedthrough (dBm, stretch, worst of 30 samples) | at most -45 | -32.2 | | | -34.1 | | | | | | lo_leak |
-| im3_model_m20 (dBc, stretch) | at most -40 | | | | | | | -72.2 | -73.6 | -69.3 | model |
+| lo_feedthrough (dBm, stretch, worst of 30 samples) | at most -45 | -32.2 | | | -30.9 | | | | | | lo_leak |
+| im3_model_m20 (dBc, stretch) | at most -40 | | | | | | | -71.8 | -73.8 | -69.1 | model |
 
 The project adds rows of its own, for the nominal extreme corners and for cases from the design review, and the drawn core's configuration has the one locked row im3_extracted:
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | model tt | model ss_cold | model ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.10 | -6.95 | -5.05 | -6.10 | -6.96 | -5.05 | | | | gain |
-| im3_every_corner (dBc, nominal) | at most -40 | -82.1 | -84.0 | -79.9 | -81.0 | -81.5 | -79.0 | | | | twotone |
-| saturation (mV, least Vds - Vdsat) | at least 0 | 81.3 | 50.2 | 107.8 | 79.1 | 49.0 | 105.0 | | | | twotone |
-| s_follows_vsref (mV, S - VSREF) | -10 to 10 | 0.09 | -0.32 | 0.59 | 0.09 | -0.32 | 0.59 | | | | gain |
-| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.278 | 0.271 | 0.282 | 0.280 | 0.270 | 0.276 | | | | top |
-| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.56 | 0.55 | 0.52 | 0.53 | 0.50 | 0.51 | | | | top |
-| lo_crossing (V above VDD - 0.35 V) | at least 0 | 0.192 | 0.243 | 0.110 | 0.192 | 0.243 | 0.110 | | | | lodrv |
-| im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -81.0 | -81.5 | -79.0 | | | | twotone |
-| gain_hot_rhigh (dB, ss_cold process and resistors at 85 C) | -7.5 to -4.5 | | -7.454 | | | -7.468 | | | | | gain |
-| saturation_low_supply_hot (mV, 1.62 V and 85 C) | at least 0 | | 24.6 | 53.1 | | 25.3 | 51.6 | | | | twotone |
+| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.96 | -5.05 | | | | gain |
+| im3_every_corner (dBc, nominal) | at most -40 | -81.5 | -83.2 | -78.9 | -80.5 | -80.9 | -78.9 | | | | twotone |
+| saturation (mV, least Vds - Vdsat) | at least 0 | 79.1 | 47.9 | 105.3 | 76.1 | 45.8 | 101.5 | | | | twotone |
+| s_follows_vsref (mV, S - VSREF) | -10 to 10 | 0.10 | -0.32 | 0.59 | 0.10 | -0.31 | 0.60 | | | | gain |
+| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.289 | 0.270 | 0.294 | 0.283 | 0.269 | 0.290 | | | | top |
+| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.69 | 0.67 | 0.66 | 0.66 | 0.65 | 0.65 | | | | top |
+| lo_crossing (V above VDD - 0.35 V) | at least 0 | 0.162 | 0.215 | 0.077 | 0.162 | 0.215 | 0.077 | | | | lodrv |
+| im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -80.5 | -80.9 | -78.9 | | | | twotone |
+| gain_hot_rhigh (dB, ss_cold process and resistors at 85 C) | -7.5 to -4.5 | | -7.459 | | | -7.468 | | | | | gain |
+| saturation_low_supply_hot (mV, 1.62 V and 85 C, IBIAS 20 uA / 22 uA) | at least 0 | | 66.3 / 29.0 | 71.3 / 43.6 | | 68.3 / 30.5 | 69.6 / 42.0 | | | | twotone |
+| op1db_low_bias (dBm, IBIAS 18 uA) | at least -14 | (-9.77) | (-9.16) | -10.35 | (-9.79) | (-9.36) | -10.36 | | | | compression |
+| powerdown_current_sleeping_filter (uA, baseband pins at 0 V) | at most 2.0, ff_hot | | | 0.0076 | | | 0.0076 | | | | powerdown |
+| por_release (V, supply detector on a 10 us ramp) | at most 1.45 | | 1.198 | | | 1.198 | | | | | por |
 | model_gain_window (dB) | -7.5 to -4.5 | | | | | | | -6.11 | -6.97 | -5.06 | model |
 | logic_drc (KLayout errors in the sequencer's GDS) | 0 | | | | 0 (routed) | | | | | | seq_flow |
 
-The okavi_core configuration lists the drawn core alone. Its two-tone deck (benches/core_twotone.sp) brings in the four undrawn blocks as their schematics, which the okavi configuration signs off, so signoff judges im3_extracted on the extracted core and notes the other blocks' devices as kit devices in no layout.
+Figures in parentheses are printed for information at corners where the row is not judged. op1db_low_bias is judged at ff_hot, where the 1 dB point is lowest, and por_release at ss_cold, where the detector's threshold is highest; the other corners' figures come from `make schematic` and from the first CI run above. The supply detector's bench holds no core, so its figure is the same in both columns.
 
-The last two rows keep two crossing cases in CI (`at` in the configuration), with the slow or fast corner's process and resistors at another supply and temperature. Their schematic figures come from `make crossings` and their extracted figures from `signoff sim signoff/okavi.toml gain` and `twotone` with `--samples 0` on 2026-12-20. The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at every corner. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 8968 um2 and adds 903 fF of wiring capacitance (`signoff run signoff/okavi_core.toml`). Its floorplan is described in doc/blocks/.
+The okavi_core configuration lists the drawn core alone. Its two-tone deck (benches/core_twotone.sp) brings in the undrawn blocks as their schematics, which the okavi configuration signs off, so signoff judges im3_extracted on the extracted core and notes the other blocks' devices as kit devices in no layout.
+
+gain_hot_rhigh and saturation_low_supply_hot keep two crossing cases in CI (`at` in the configuration), with the slow or fast corner's process and resistors at another supply and temperature, and the second at the nominal bias current and 10% above it. The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at the locked corners, and the converter pairs at ss, 1.62 V, 85 C with 22 uA. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 9323 um2 and adds 914 fF of wiring capacitance (`signoff run signoff/okavi_core.toml` in the CI run above). Its floorplan is described in doc/blocks/.
 
 Over mismatch at every locked corner (extracted core, `make mismatch` on 2026-12-20, eight samples for gain, twotone and loop and 30 for lo_leak):
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| gain (dB) | -7.5 to -4.5 | -6.17 to -6.08 | -7.04 to -6.94 | -5.12 to -5.02 |
-| im3 (dBc) | at most -40 | -82.5 to -80.0 | -83.1 to -80.6 | -80.5 to -77.4 |
-| loop phase margin (deg) | at least 55 | 72.7 to 75.1 | 68.3 to 72.5 | 75.8 to 77.6 |
-| CMFB phase margin (deg) | at least 55 | 70.1 to 72.7 | 68.9 to 74.6 | 68.3 to 69.8 |
-| lo_feedthrough (dBm, stretch) | at most -45 | -56.1 to -34.1 | -60.4 to -35.2 | -74.9 to -32.7 |
+| gain (dB) | -7.5 to -4.5 | -6.26 to -6.00 | -7.13 to -6.85 | -5.19 to -4.95 |
+| im3 (dBc) | at most -40 | -81.5 to -79.8 | -81.9 to -80.1 | -79.7 to -78.2 |
+| loop phase margin (deg) | at least 55 | 71.6 to 73.4 | 67.0 to 69.9 | 75.0 to 76.4 |
+| CMFB phase margin (deg) | at least 55 | 70.3 to 72.7 | 69.4 to 74.3 | 67.9 to 69.6 |
+| lo_feedthrough (dBm, stretch) | at most -45 | -78.7 to -30.9 | -81.2 to -31.2 | -72.0 to -30.2 |
 
-The gain keeps 0.47 dB to -7.5 dB at ss_cold and 0.48 dB to -4.5 dB at ff_hot over these samples. The aim was 0.5 dB at each end, but the samples span 2.01 dB between those two corners, which leaves at most 0.49 dB for both. The document "Okavi over mismatch at every locked corner" in doc/ has the table with the nominal runs.
+The gain keeps 0.37 dB to -7.5 dB at ss_cold and 0.45 dB to -4.5 dB at ff_hot over these samples. With the 200 ohm degeneration it kept 0.47 and 0.48 dB. The lower degeneration that the bias tolerance needed lets a threshold mismatch between a main unit and the replica move more current, so the samples spread more and the untrimmed LO feedthrough rose by about 3 dB (the note "Converter pairs in triode with IBIAS 10% high"). The document "Okavi over mismatch at every locked corner" in doc/ has the table with the nominal runs.
 
-The benches print more than the rows hold. At tt on the extracted core the replica loop has 21.0 dB of gain at 6 MHz and crosses unity at 66 MHz, the common-mode loop crosses at 15 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 105 mV into triode at tt and 175 mV at ss_cold (drain_margin_mv, extracted), which is what compresses the output. They sit lower than before the common-mode fix, because S now rises to VSREF. The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
+The benches print more than the rows hold. At tt on the extracted core the replica loop has 21.8 dB of gain at 6 MHz and crosses unity at 72 MHz, the common-mode loop crosses at 15 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 52 mV into triode at tt and 147 mV at ss_cold (drain_margin_mv, extracted), which is what compresses the output. The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
 
 At the crossings between the locked corners ("Okavi at the crossing corners" in doc/, `make crossings`) every block works and every row is met on the schematic. The gain has no room left there: -4.502 dB with the resistors low at -40 C on slow transistors and -7.497 dB with them high at 85 C on fast transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window (the note "Gain window filled by the resistor spread at the crossings"), so half the parts would miss it at those crossings over mismatch, and the case is listed in signoff/pending.
 
-The clean-clone CI run of the commit "Model fit reads records through the spectrum reader; datasheet spectra use the benches' grids" (`.ci/run` with HOME unset, 2026-12-20) ended SIGNOFF PASS for both configurations, with 50 tests passed and no failure in the sequencer's testbench. It took 10.4 minutes of wall time on eight cores and 55.5 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 44.3 minutes of analysis time over 87 runs, the longest 2.4 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The note "CI time of the okavi configuration" has the run-by-run figures.
+## Bias current, power-down, supply and power-up
+
+IBIAS is 20 uA +/- 10% from a current source whose compliance ends at VDD. In operation the pin sits at 0.78 V (ff_hot) to 1.17 V (ss_cold with 22 uA), so the source needs about 0.45 V of headroom at 1.62 V. In power-down a transmission gate opens in series with the IBIAS input diode and the diode's gate line is held at VSS, so the pin draws only leakage and floats up to the source's compliance. The power-down current is now counted as the current of VDD and of the IBIAS source together: 0.0074 uA at ff_hot with the baseband pins at VDD/2 and 0.0076 uA with them held at 0 V by a sleeping filter (extracted core, CI run above), against 0.181 uA of VDD alone and 19.9 uA at IBIAS before. About 34 uA of DC flows out of each baseband pin into the filter in operation, because amplifier A's summing nodes sit near 1.26 V at tt.
+
+Over the bias tolerance every transistor of the signal path stays saturated at 1.62 V and 85 C (30.5 mV least, at ss with 22 uA), and the 1 dB point stays at -10.36 dBm or above with 18 uA.
+
+Ripple on VDD reaches the output mainly as phase modulation from the LO driver, whose delay falls as VDD rises. With 20 mV peak at 1 MHz the ripple sidebands around the wanted tone are -47.1 dBc at tt, -38.3 dBc at ss_cold and -53.3 dBc at ff_hot, of which the AM part is -78.8 to -83.3 dBc (extracted core, `make ripple`, the note "Supply ripple reaches the sideband as LO phase modulation").
+
+A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 0.91 to 1.20 V over the corners, so EN may be tied high or driven from a host register, and no order between VDD, IBIAS and EN is needed. With EN tied high, READY rises about 1.15 us after the detector releases. READY tells the host that the sequence has run, not that VDD is in range, so with a supply that ramps more slowly than about 0.6 V/us the host should also wait for its own supply-good signal (`make powerup`, the note "Sequencer stuck with READY high after power-up with EN tied high").
+
+## CI time
 
 ## Ports
 
@@ -153,4 +168,4 @@ Run the tests (measurement code and the sequencer's testbench):
 
 ## Open items
 
-signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -34.1 dBm at tt), because amplifier A's offset and the replica's own offset reach the quad untrimmed, and IM3 at -20 dBm per tone on the model is met (-69.3 dBc at worst). The gain at the crossings where the resistor corner meets the opposite temperature is inside its window by 0.003 dB on the schematic, which leaves no room for mismatch there (the note "Gain window filled by the resistor spread at the crossings").
+signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -30.9 dBm at tt), because amplifier A's offset and the replica's own offset reach the quad untrimmed, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The gain at the crossings where the resistor corner meets the opposite temperature is inside its window by 0.003 dB on the schematic, which leaves no room for mismatch there (the note "Gain window filled by the resistor spread at the crossings"). The supply detector (okavi_por) is a schematic like the other undrawn blocks.

@@ -12,11 +12,12 @@ R1 and R2 are both res_high_po, so the gain moves with the poly sheet resistance
 
 | block | function |
 |---|---|
-| bias | beta multiplier with start-up, IBIAS mirror, tail ramp, VSREF for the converters' common source |
+| bias | beta multiplier with start-up, switched IBIAS input, tail ramp, VSREF for the converters' common source |
 | amplifier A | folded-cascode OTA of the replica loop, with a common-mode loop that holds the converters' shared source at VSREF |
 | core | one replica and eight main converter units in a common-centroid array, the quad and the replica switches (drawn and extracted) |
 | feedback network | R1 loads with a power-down header, four R2 |
 | LO driver | gated LO input, two matched inverter chains whose phases overlap high, so the quad never opens |
+| supply detector | holds the sequencer in reset until VDD has passed about one PMOS threshold |
 | sequencer | REF counter that releases bias, amplifier and LO in turn and raises READY |
 
 ```
@@ -26,7 +27,7 @@ R1 and R2 are both res_high_po, so the gain moves with the poly sheet resistance
                                                +--> 8 main units --> quad --> RFP/RFN
                                                                       ^
  LO --------------------------------------------------> LO driver --> LOP/LON
- EN, REF --> sequencer --> enables of bias, amplifier A and LO driver, READY
+ EN --> supply detector --> sequencer (REF) --> enables of bias, amplifier A and LO driver, READY
 ```
 
 The drawn core holds the nine units in a 3 by 3 array with the replica in the middle, and the quad below it. The block document "Converter core layout (okavi_core)" describes its floorplan.
@@ -104,72 +105,76 @@ READY tells the host that the sequence has run, not that VDD is in range. With E
 
 ## Electrical characteristics
 
-Every figure is from a transistor simulation, on the core's schematic or on its extracted layout, or from the behavioural model. The other four blocks are schematics with estimated wire loads in every run. The corners are tt (1.80 V, 27 C, typical resistors), ss_cold (slow transistors, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast transistors, 1.98 V, 85 C, low resistors and capacitors). A range is the spread of the mismatch samples; a single figure is the nominal run.
+Every figure is from a transistor simulation, on the core's schematic or on its extracted layout, or from the behavioural model. The other blocks are schematics with estimated wire loads in every run. The corners are tt (1.80 V, 27 C, typical resistors), ss_cold (slow transistors, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast transistors, 1.98 V, 85 C, low resistors and capacitors). A range is the spread of the mismatch samples; a single figure is the nominal run.
 
 | run | what was run | core |
 |---|---|---|
 | S | `make schematic`, every bench with `signoff sim --schematic`, 2026-12-20 | schematic, without the core's own wiring |
-| E | `make signoff`, 2026-12-20, eight mismatch samples at tt for IM3 and gain, 30 for LO feedthrough | extracted |
+| E | `make signoff` in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures", 2026-12-20, eight mismatch samples at tt for IM3 and gain, 30 for LO feedthrough | extracted |
 | M | `make mismatch`, 2026-12-20, eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
 | T | `make gain-temperature`, 2026-12-20 | extracted |
 | N | `make noise`, 2026-12-20 | extracted |
 | P | `make powerup`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
 | R | `make ripple`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
-| model | the model bench in `signoff run --release signoff/okavi.toml`, 2026-12-20, and `make linearity` on the same tree | Verilog-A model, fitted at each corner from block runs on the extracted core |
+| model | the model bench in run E, and `make linearity` | Verilog-A model, fitted at each corner from block runs on the extracted core |
 
-Runs S, E and M were made on the tree of the commit "Amplifier A block note: cascode bias", and T, N and the model runs on a later tree with the same circuit. The release run of both configurations on that later tree gave the figures of run E again, to the printed digits.
+Every run was made on the tree of the commit "Supply detector release row on the por bench" or a later one with the same circuit, which has the 100 ohm degeneration and W = 60 quad of the bias tolerance work, R1 at 535 ohm, the switched IBIAS input and the supply detector.
 
 | parameter | limit | corner | schematic (S) | extracted (E) | extracted, mismatch (M) | model |
 |---|---|---|---|---|---|---|
-| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.12 to -6.01 | -6.10; -6.17 to -6.08 | -6.17 to -6.08 | -6.11 |
-| | | ss_cold | -6.95 | -6.96 | -7.04 to -6.94 | -6.97 |
-| | | ff_hot | -5.05 | -5.05 | -5.12 to -5.02 | -5.06 |
-| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -82.1; -83.5 to -81.2 | -81.0; -82.5 to -80.0 | -82.5 to -80.0 | -83.4 |
-| | | ss_cold | -84.0 | -81.5 | -83.1 to -80.6 | -84.7 |
-| | | ff_hot | -79.9 | -79.0 | -80.5 to -77.4 | -82.2 |
-| output 1 dB compression (dBm), single tone | at least -14 | tt | -8.81 | -8.81 | | |
-| | | ss_cold | -8.38 | -8.55 | | |
-| | | ff_hot | -9.50 | -9.50 | | |
+| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.17 to -6.00 | -6.10; -6.26 to -6.00 | -6.26 to -6.00 | -6.11 |
+| | | ss_cold | -6.96 | -6.96 | -7.13 to -6.85 | -6.97 |
+| | | ff_hot | -5.05 | -5.05 | -5.19 to -4.95 | -5.06 |
+| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -81.5; -82.3 to -80.4 | -80.5; -81.5 to -79.8 | -81.5 to -79.8 | -83.7 |
+| | | ss_cold | -83.2 | -80.9 | -81.9 to -80.1 | -84.7 |
+| | | ff_hot | -78.9 | -78.9 | -79.7 to -78.2 | -80.6 |
+| output 1 dB compression (dBm), single tone | at least -14 | tt | -8.79 | -8.80 | | |
+| | | ss_cold | -8.33 | -8.47 | | |
+| | | ff_hot | -9.47 | -9.47 | | |
+| the same with IBIAS at 18 uA (dBm) | at least -14 | tt | -9.77 | -9.79 | | |
+| | | ss_cold | -9.16 | -9.36 | | |
+| | | ff_hot | -10.35 | -10.36 | | |
 | enable to output within 0.5 dB (us) | at most 2.0 | every corner | 1.14 | 1.14 | | |
 | gain after READY, whole circuit (dB) | -7.5 to -4.5 | tt | -6.10 | -6.10 | | |
-| | | ss_cold | -6.95 | -6.96 | | |
+| | | ss_cold | -6.96 | -6.96 | | |
 | | | ff_hot | -5.05 | -5.05 | | |
-| power-down supply current (uA) | at most 2.0 at ff_hot | ff_hot | 0.181 | 0.181 | | |
-| active power (mW), LO running, -26 dBm tone | at most 12 at tt | tt | 9.17 | 9.14 | | |
-| | | ss_cold | 8.08 | 8.03 | | |
-| | | ff_hot | 10.35 | 10.35 | | |
-| replica loop phase margin (deg) | at least 55 | tt | 72.2 | 74.0 | 72.7 to 75.1 | |
-| | | ss_cold | 68.5 | 70.7 | 68.3 to 72.5 | |
-| | | ff_hot | 75.4 | 76.8 | 75.8 to 77.6 | |
-| common-mode loop phase margin (deg) | at least 55 | tt | 72.9 | 71.5 | 70.1 to 72.7 | |
-| | | ss_cold | 73.7 | 72.4 | 68.9 to 74.6 | |
-| | | ff_hot | 70.4 | 69.0 | 68.3 to 69.8 | |
-| bias start-up (ns) | at most 400 | tt | 143 | 143 | | |
-| | | ss_cold | 157 | 157 | | |
+| power-down current of VDD and the IBIAS source (uA), baseband pins at VDD/2 | at most 2.0 at ff_hot | ff_hot | 0.0075 | 0.0074 | | |
+| the same with the baseband pins at 0 V (uA) | at most 2.0 at ff_hot | ff_hot | 0.0076 | 0.0076 | | |
+| active power (mW), LO running, -26 dBm tone | at most 12 at tt | tt | 9.20 | 9.18 | | |
+| | | ss_cold | 8.03 | 7.98 | | |
+| | | ff_hot | 10.43 | 10.43 | | |
+| replica loop phase margin (deg) | at least 55 | tt | 70.6 | 72.5 | 71.6 to 73.4 | |
+| | | ss_cold | 66.2 | 68.5 | 67.0 to 69.9 | |
+| | | ff_hot | 74.2 | 75.7 | 75.0 to 76.4 | |
+| common-mode loop phase margin (deg) | at least 55 | tt | 73.0 | 71.7 | 70.3 to 72.7 | |
+| | | ss_cold | 73.4 | 72.1 | 69.4 to 74.3 | |
+| | | ff_hot | 70.3 | 68.9 | 67.9 to 69.6 | |
+| bias start-up (ns) | at most 400 | tt | 144 | 143 | | |
+| | | ss_cold | 158 | 158 | | |
 | | | ff_hot | 131 | 131 | | |
-| model against transistors, conversion gain (dB) | at most 0.3 | tt | | | | 0.008 |
-| | | ss_cold | | | | 0.010 |
-| | | ff_hot | | | | 0.005 |
-| LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -34.1 (worst of 30) | -56.1 to -34.1 | |
-| | | ss_cold | | | -60.4 to -35.2 | |
-| | | ff_hot | | | -74.9 to -32.7 | |
-| IM3 at -20 dBm per tone (dBc, stretch) | at most -40 | tt | | | | -72.2 |
-| | | ss_cold | | | | -73.6 |
-| | | ff_hot | | | | -69.3 |
+| model against transistors, conversion gain (dB) | at most 0.3 | tt | | | | 0.009 |
+| | | ss_cold | | | | 0.011 |
+| | | ff_hot | | | | 0.008 |
+| LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -30.9 (worst of 30) | -78.7 to -30.9 | |
+| | | ss_cold | | | -81.2 to -31.2 | |
+| | | ff_hot | | | -72.0 to -30.2 | |
+| IM3 at -20 dBm per tone (dBc, stretch) | at most -40 | tt | | | | -71.8 |
+| | | ss_cold | | | | -73.8 |
+| | | ff_hot | | | | -69.1 |
 
-The active power limit applies at tt; the other corners are given for information. Power-down current is judged at ff_hot, where leakage is highest.
+The active power limit applies at tt; the other corners are given for information. Power-down current is judged at ff_hot, where leakage is highest, and counts the current that the IBIAS source delivers into its pin as well as that of VDD.
 
 The gain over temperature at each corner's process, supply and resistors (run T, extracted core, nominal):
 
 | corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | -5.86 | -6.10 | -6.38 |
+| tt | -5.86 | -6.10 | -6.37 |
 | ss_cold | -6.96 | -7.20 | -7.47 |
-| ff_hot | -4.53 | -4.78 | -5.05 |
+| ff_hot | -4.54 | -4.78 | -5.05 |
 
 ![Gain over temperature](datasheet/gain_temperature.png)
 
-The gain falls by about 0.004 dB per degree, which is the temperature coefficient of the poly resistors. At the two ends where the resistor corner and the temperature both push the same way (ss_cold at 85 C and ff_hot at -40 C) the nominal gain is within 0.04 dB of the window's edges. With the gain's mismatch sigma of about 0.05 dB, roughly one part in four at those combinations falls outside -7.5 to -4.5 dB. The macro has no gain trim, so the integrator should budget for this where the radio meets those combinations.
+The gain falls by about 0.004 dB per degree, which is the temperature coefficient of the poly resistors. At the two ends where the resistor corner and the temperature both push the same way (ss_cold at 85 C and ff_hot at -40 C) the nominal gain is within 0.04 dB of the window's edges. With the gain's mismatch sigma of about 0.085 dB (eight samples at tt in run E), roughly one part in three at those combinations falls outside -7.5 to -4.5 dB. The macro has no gain trim, so the integrator should budget for this where the radio meets those combinations.
 
 ![Two-tone spectrum, transistors](datasheet/twotone.png)
 
@@ -177,28 +182,28 @@ The two-tone spectrum is from the twotone run of `make signoff` at tt (extracted
 
 ![Replica and common-mode loop gain](datasheet/loop.png)
 
-The loop plot is from `signoff sim signoff/okavi.toml loop --corner tt --samples 0` (extracted core, 2026-12-20). The replica loop has about 21 dB of gain at 6 MHz and crosses unity near 66 MHz. The common-mode loop crosses at 15 MHz.
+The loop plot is from the loop run of run E at tt (extracted core). The replica loop has about 21.8 dB of gain at 6 MHz and crosses unity near 72 MHz. The common-mode loop crosses at 15 MHz.
 
 ## Output noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient run, so the noise of the running mixer is an estimate. The noise bench holds the LO pin at VDD and then at 0 with the LO driver enabled, so the quad sits still in each of its two switching states, and runs .noise from the operating point. The two states give the same density to the printed digits, since the quad and the load are symmetric.
 
-The estimate near the sidebands is made from these densities in three steps. The quad spends half of each LO period in each state, so the two states' power densities are averaged. It commutes the converter current with a square wave of plus and minus one, so a noise current at baseband offset f reaches LO + f and LO - f scaled by 2/pi, exactly as the signal does. There the current sees the load at 200 MHz, which is about 2.7 dB higher than at f because the chokes no longer shunt it. For example, at tt and 5 MHz the held state gives 22.87 nV/rtHz, and 22.87 x 0.637 x 1.363 gives 19.85 nV/rtHz at 195 and 205 MHz.
+The estimate near the sidebands is made from these densities in three steps. The quad spends half of each LO period in each state, so the two states' power densities are averaged. It commutes the converter current with a square wave of plus and minus one, so a noise current at baseband offset f reaches LO + f and LO - f scaled by 2/pi, exactly as the signal does. There the current sees the load at 200 MHz, which is about 2.7 dB higher than at f because the chokes no longer shunt it. For example, at tt and 5 MHz the held state gives 23.02 nV/rtHz, and 23.02 x 0.637 x 1.363 gives 19.97 nV/rtHz at 195 and 205 MHz.
 
 | differential output noise (nV/rtHz) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| held state, 1 MHz | 33.2 | 29.1 | 38.1 |
-| held state, 4 MHz | 23.7 | 20.4 | 27.3 |
-| held state, 5 MHz | 22.9 | 19.6 | 26.4 |
-| near the sidebands, LO +/- 1 MHz | 28.8 | 25.3 | 33.0 |
-| near the sidebands, LO +/- 4 MHz | 20.6 | 17.7 | 23.7 |
-| near the sidebands, LO +/- 5 MHz | 19.9 | 17.0 | 22.9 |
-| near the sidebands, LO +/- 5 MHz, into 100 ohm (dBm/Hz) | -144.0 | -145.4 | -142.8 |
-| referred to the input at 5 MHz, with the gain of run E | 40.1 | 38.0 | 40.9 |
+| held state, 1 MHz | 33.5 | 29.5 | 38.4 |
+| held state, 4 MHz | 23.9 | 20.6 | 27.5 |
+| held state, 5 MHz | 23.0 | 19.8 | 26.5 |
+| near the sidebands, LO +/- 1 MHz | 29.1 | 25.6 | 33.2 |
+| near the sidebands, LO +/- 4 MHz | 20.7 | 17.9 | 23.8 |
+| near the sidebands, LO +/- 5 MHz | 20.0 | 17.2 | 23.0 |
+| near the sidebands, LO +/- 5 MHz, into 100 ohm (dBm/Hz) | -144.0 | -145.3 | -142.8 |
+| referred to the input at 5 MHz, with the gain of run E | 40.3 | 38.3 | 41.1 |
 
-All figures are from run N (extracted core). At tt and 5 MHz, amplifier A's input pair gives 15.3 nV/rtHz of the held-state density and the six poly resistors of the feedback network give 14.0 nV/rtHz, together 82% of the noise power. Most of the resistors' part comes from the four R2, which by hand give 12.9 nV/rtHz (4kTR of 10 kohm each, at the gain of 0.5), so the kit's poly resistors do make their thermal noise in .noise. The rise towards 1 MHz is flicker noise of amplifier A.
+All figures are from run N (extracted core). At tt and 5 MHz, amplifier A's input pair gives 15.3 nV/rtHz of the held-state density and the six poly resistors of the feedback network give 14.0 nV/rtHz, together 81% of the noise power. Most of the resistors' part comes from the four R2, which by hand give 12.9 nV/rtHz (4kTR of 10 kohm each, at the gain of 0.5), so the kit's poly resistors do make their thermal noise in .noise. The rise towards 1 MHz is flicker noise of amplifier A.
 
-The estimate leaves out two things. Noise that is not limited by the loop's bandwidth, such as the converter devices' own, also folds onto the sidebands from near the LO's harmonics. Even if all of the remaining 18% were of that kind, the estimate would rise by only 1.0 dB. Noise that the quad and the LO driver add while the quad switches is not estimated at all.
+The estimate leaves out two things. Noise that is not limited by the loop's bandwidth, such as the converter devices' own, also folds onto the sidebands from near the LO's harmonics. Even if all of the remaining 19% were of that kind, the estimate would rise by only about 1 dB. Noise that the quad and the LO driver add while the quad switches is not estimated at all.
 
 ![Output noise](datasheet/noise.png)
 
@@ -218,25 +223,25 @@ The sidebands scale with the ripple amplitude (10 mV gave -53.3 dBc at tt in the
 
 ## LO feedthrough
 
-With no baseband input the output carries a line at the LO frequency. Any differential offset at the summing nodes reaches the quad amplified, at about 33 uA of main current per mV, and 39 uA at the LO is already -45 dBm into 100 ohm. Amplifier A's input offset and the replica pair's own offset, copied eight times, are not trimmed. Over 30 mismatch samples the worst part reaches -32.7 to -35.2 dBm, depending on the corner, against the stretch goal of -45 dBm (run M). A nominal part, without mismatch, shows -80.1 dBm at tt (the gain bench's LO line in run T). An integrator who needs the lower figure should plan a DC offset trim at the baseband input, which is not part of this macro.
+With no baseband input the output carries a line at the LO frequency. Any differential offset at the summing nodes reaches the quad amplified, at about 33 uA of main current per mV, and 39 uA at the LO is already -45 dBm into 100 ohm. Amplifier A's input offset and the replica pair's own offset, copied eight times, are not trimmed. Over 30 mismatch samples the worst part reaches -30.2 to -31.2 dBm, depending on the corner, against the stretch goal of -45 dBm (run M). A nominal part, without mismatch, shows -80.7 dBm at tt (the gain bench's LO line in run T). An integrator who needs the lower figure should plan a DC offset trim at the baseband input, which is not part of this macro.
 
 ## Linearity on the model
 
-Records long enough for a full linearity sweep would take hours on the transistors, so they are made on the behavioural model (model/okavi.va). The model bench fits its parameters at each corner from short block runs on the extracted core and checks its gain against a transistor run of its own. Its gain agrees within 0.010 dB at every corner, against the specification's 0.3 dB. The block document "Okavi behavioural model" gives the equations and the fit.
+Records long enough for a full linearity sweep would take hours on the transistors, so they are made on the behavioural model (model/okavi.va). The model bench fits its parameters at each corner from short block runs on the extracted core and checks its gain against a transistor run of its own. Its gain agrees within 0.011 dB at every corner, against the specification's 0.3 dB. The block document "Okavi behavioural model" gives the equations and the fit.
 
 `make linearity` runs the model bench at each corner and then two-tone records of 20 us on the model, from -40 dBm per tone upward until the output has compressed by 1 dB:
 
 | corner | gain at -40 dBm (dB) | IM3 at -26 dBm (dBc) | IM3 at -20 dBm (dBc) | 1 dB point in, per tone (dBm) | 1 dB point out, per tone (dBm) |
 |---|---|---|---|---|---|
-| tt | -6.11 | -83.4 | -72.2 | -7.3 | -14.4 |
-| ss_cold | -6.97 | -84.7 | -73.6 | -6.3 | -14.2 |
-| ff_hot | -5.06 | -82.2 | -69.2 | -8.4 | -14.5 |
+| tt | -6.11 | -83.7 | -71.8 | -7.2 | -14.3 |
+| ss_cold | -6.97 | -84.7 | -73.8 | -6.3 | -14.2 |
+| ff_hot | -5.06 | -80.6 | -69.1 | -8.3 | -14.4 |
 
-These are two-tone figures. The envelope of two equal tones peaks 6 dB above either tone, so each tone compresses about 6 dB below the single-tone op1db of the transistor table. IM3 stays under -40 dBc up to -12 dBm per tone at ff_hot (-44.9 dBc) and -10 dBm at ss_cold (-44.0 dBc), and at tt it reaches -38.6 dBc at -10 dBm. The model steps the level by 2 dB, and the 1 dB points above are interpolated between steps. Below -26 dBm per tone the IM3 products fall under about -120 dBm, which is the floor of the model's transient at its 20 ps step, so the figures there are upper bounds and the curve is flat rather than falling 2 dB per dB.
+These are two-tone figures. The envelope of two equal tones peaks 6 dB above either tone, so each tone compresses about 6 dB below the single-tone op1db of the transistor table. IM3 stays under -40 dBc up to -12 dBm per tone at ff_hot (-45.5 dBc) and -10 dBm at ss_cold (-44.6 dBc), and at tt it reaches -39.2 dBc at -10 dBm. The model steps the level by 2 dB, and the 1 dB points above are interpolated between steps. Below -26 dBm per tone the IM3 products fall under about -120 dBm, which is the floor of the model's transient at its 20 ps step, so the figures there are upper bounds and the curve is flat rather than falling 2 dB per dB.
 
 ![Output power and IM3 against input level, model](datasheet/linearity.png)
 
-The model's spectrum at -26 dBm per tone, from the tt model bench of the release run, shows the same products as the transistor spectrum above, at a lower floor because the record is 20 times longer.
+The model's spectrum at -26 dBm per tone, from the tt model bench of run E, shows the same products as the transistor spectrum above, at a lower floor because the record is 20 times longer.
 
 ![Two-tone spectrum, model](datasheet/twotone_model.png)
 
@@ -246,6 +251,8 @@ The model's spectrum at -26 dBm per tone, from the tt model bench of the release
 |---|---|
 | gain over temperature | `make gain-temperature`, which writes build/gain_temperature/gain_temperature.csv (tools/gain_temperature.py) |
 | noise figures and spectra | `make noise` (benches/noise.sp at tt, ss_cold and ff_hot) |
+| supply ripple | `make ripple` (benches/ripple.sp at tt, ss_cold and ff_hot), which writes build/ripple/table.md (tools/ripple_table.py) |
+| power-up | `make powerup` (benches/por.sp and benches/powerup.sp at tt, ss_cold and ff_hot, and every power-up state of the sequencer's flops on the RTL), which writes build/powerup/table.md (tools/powerup_table.py) |
 | plots in doc/datasheet/ | `make datasheet` (tools/datasheet_plots.py), after `make signoff`, `make noise`, `make gain-temperature` and the model's linearity run |
 
 `make datasheet` reads the sign-off's twotone, top and loop runs at tt, the model's two-tone record and build/linearity/linearity.csv. It stops with an error, and draws none of the missing plots, when any input is missing or unreadable. A single plot can be redrawn with `python3 tools/datasheet_plots.py --only NAME`.

@@ -65,36 +65,36 @@ Every unit has p-tap strips on both sides, and horizontal p-tap strips run along
 
 ## Results
 
-These come from `signoff run -j 2 signoff/okavi_core.toml` on the drawn core, except where noted.
+These come from `signoff run signoff/okavi_core.toml` in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (2026-12-20), except where noted. The degeneration resistors are l = 1.12 and the quad fingers 30 um since the bias tolerance work (the note on drain headroom).
 
 | figure | value | source |
 |---|---|---|
-| okavi_core.area_um2 | 8967.5 um2 (59.25 um by 151.35 um) | lvs |
-| okavi_core.wiring_fF | 902.7 fF | pex |
-| extracted devices | 100 (82 nfet fingers, 18 res_high_po), against 51 in the schematic | `signoff extract signoff/okavi_core.toml okavi_core` |
+| okavi_core.area_um2 | 9323 um2 | lvs |
+| okavi_core.wiring_fF | 913.8 fF | pex |
+| extracted devices | 100 (82 nfet fingers, 18 res_high_po), against 51 in the schematic | the extracted netlist of the same run |
 
-The twotone bench was run with the extracted core and the other four blocks from their schematics, in `make signoff` on 2026-12-20 (`signoff run signoff/okavi_core.toml`, after the common-mode fix in amplifier A and the shorter runs):
+The twotone bench was run with the extracted core and the other four blocks from their schematics:
 
-| corner | im3_dbc | wanted tone, dBm |
-|---|---|---|
-| tt | -81.0 | -32.10 |
-| ss_cold | -81.5 | -32.92 |
-| ff_hot | -79.0 | -31.10 |
+| corner | im3_dbc |
+|---|---|
+| tt | -80.5 |
+| ss_cold | -80.9 |
+| ff_hot | -78.9 |
 
-The specification's limit is -40 dBc. One twotone run with the extracted core took 61 to 71 s of ngspice analysis time in that run (tools/cputime.py). The okavi configuration's twotone runs, on the same extracted core, took 64 to 71 s each, against about 47 s with the schematic core at tt in the note on CI time.
+The specification's limit is -40 dBc. One twotone run with the extracted core took 152 to 161 s of ngspice analysis time in that run (tools/cputime.py), on a host where the same deck of the earlier tree also takes about 157 s at tt.
 
 Capacitance attached to each port net in the extracted core, with coupling counted on both nets (from the same extraction), for the wire loads at the level above:
 
 | net | fF | net | fF |
 |---|---|---|---|
-| GP | 140.7 | GN | 137.6 |
-| S | 226.6 | NTAIL | 186.7 |
-| LOP | 5.4 | LON | 5.6 |
-| RFP | 26.9 | RFN | 23.6 |
-| YP | 10.6 | YN | 10.5 |
-| VDD | 12.6 | | |
+| GP | 140.8 | GN | 137.7 |
+| S | 226.7 | NTAIL | 186.8 |
+| LOP | 6.0 | LON | 6.2 |
+| RFP | 32.9 | RFN | 28.8 |
+| YP | 11.0 | YN | 10.9 |
+| VDD | 12.9 | | |
 
-The inner drain nets carry 196.0 fF (DP) and 187.0 fF (DN), and the replica drains 16.6 fF (RDP) and 16.5 fF (RDN).
+The inner drain nets carry 200.0 fF (DP) and 190.9 fF (DN), and the replica drains 16.9 fF (RDP) and 16.8 fF (RDN).
 
 ## Layout fault
 
@@ -102,5 +102,4 @@ tests/faults/core_drain_open.patch removes both via2 cuts between the lower left
 
 ## Open items
 
-- Signoff judges the im3 row after extraction only when every block in the bench is drawn, so the row stays open until the bias, amplifier, feedback and LO driver blocks have layouts. The figures above are from the extracted core.
 - The quad's RFP and RFN buses sit at different heights below the row, which leaves 3 fF between the two nets.
