@@ -59,7 +59,7 @@ xngn_n ng_n mid_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435
 
 * output stages
 * The output PMOS stays at l=0.15 because it is on in power-down and only its drive counts.
-xop_p LOP pg_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 60 ps rise into two W=48 gates and 30 fF
+xop_p LOP pg_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 70 ps rise into two W=60 gates and 30 fF
 xop_n LOP ng_p VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 100 ps fall, weaker on purpose
 xon_p LON pg_n VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xop_p
 xon_n LON ng_n VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xop_n

@@ -1,6 +1,6 @@
 # LO driver (okavi_lodrv)
 
-The LO driver turns the 200 MHz LO pin into two gate drives for the switching quad. LOP follows LO and LON is its complement. Each phase drives two quad switches (nfet_01v8, W=48 L=0.15) and about 30 fF of wire. The two phases overlap high, so both quad switches are never partly off together and the main converter's drains stay out of triode at every crossing.
+The LO driver turns the 200 MHz LO pin into two gate drives for the switching quad. LOP follows LO and LON is its complement. Each phase drives two quad switches (nfet_01v8, W=60 L=0.15) and about 30 fF of wire. The two phases overlap high, so both quad switches are never partly off together and the main converter's drains stay out of triode at every crossing.
 
 ## Structure
 
@@ -26,7 +26,7 @@ There is no cross-coupled pair between the phases. Alignment comes from matched 
 
 ## Testbench
 
-benches/lodrv.sp drives LO from a 50 ohm pulse source (0 to VDD, 100 ps edges, 5 ns period) and LO_EN through 300 ohm with a 1 ns edge at 100 ns. Each output is loaded with two real W=48 quad switches, whose drains sit at VDD - 0.25 V and sources at 0.65 V, plus 30 fF. Every measurement is checked before any figure is printed, and a failed check prints an error and no figures.
+benches/lodrv.sp drives LO from a 50 ohm pulse source (0 to VDD, 100 ps edges, 5 ns period) and LO_EN through 300 ohm with a 1 ns edge at 100 ns. Each output is loaded with two real W=60 quad switches, whose drains sit at VDD - 0.25 V and sources at 0.65 V, plus 30 fF. Every measurement is checked before any figure is printed, and a failed check prints an error and no figures.
 
 | figure | definition |
 |---|---|
@@ -44,20 +44,22 @@ The skew compares like edges on purpose. LOP's rising edge and LON's falling edg
 
 ## Results
 
-Schematic, bench lodrv, run with `signoff sim` at each corner.
+Schematic, bench lodrv, from the CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (the bench holds no core). The quad grew from W = 48 to 60 for the bias tolerance (the note "Converter pairs in triode with IBIAS 10% high"), which slowed the rising edge by about 10 ps and lowered the crossing by 30 to 33 mV. The driver itself is unchanged.
 
 | figure | tt | ss_cold | ff_hot | target |
 |---|---|---|---|---|
-| lo_cross_v (V) | 1.642 | 1.513 | 1.740 | |
-| lo_cross_margin_v (V) | 0.191 | 0.243 | 0.110 | > 0 |
-| lo_rise_ps | 61.6 | 85.9 | 55.6 | 100 or less at tt |
-| lo_fall_ps | 93.0 | 119.0 | 88.4 | 100 or less at tt |
-| lo_skew_ps | 1.4 | 18.1 | 3.3 | a few ps |
-| lo_duty_pct | 53.0 | 54.5 | 52.3 | |
+| lo_cross_v (V) | 1.612 | 1.485 | 1.707 | |
+| lo_cross_margin_v (V) | 0.162 | 0.215 | 0.077 | > 0 |
+| lo_rise_ps | 71.5 | 99.4 | 64.4 | 100 or less at tt |
+| lo_fall_ps | 102.0 | 128.6 | 98.5 | 100 or less at tt |
+| lo_skew_ps | 1.5 | 18.1 | 3.4 | a few ps |
+| lo_duty_pct | 53.1 | 54.6 | 52.4 | |
 | lo_hold_v (V) | 1.800 | 1.620 | 1.980 | within a few mV of VDD |
-| lo_wake_min_v (V) | 1.662 | 1.525 | 1.759 | no dip below the crossing |
-| idd_ma | 0.148 | 0.126 | 0.172 | 0.6 or less at tt |
+| lo_wake_min_v (V) | 1.633 | 1.494 | 1.718 | no dip below the crossing |
+| idd_ma | 0.165 | 0.140 | 0.191 | 0.6 or less at tt |
 | idd_off_ua | -0.0005 | -0.0008 | 0.0088 | under 0.6 at ff_hot |
+
+The fall at tt is now 2 ps over its 100 ps aim. Scaling the output stage and its predrivers by half again restored the old edges and crossing in a trial, but moved the like-edge skew to 19 ps at tt, so it was not kept.
 
 The power-down current at tt and ss_cold is below the transient's resolution, and its sign there is numerical. In power-down the LO still couples into the two gate nodes through the LO transistors, and gate_n ripples by about 0.32 V and gate_p by about 0.13 V at ff_hot, but the buffer nodes behind them move by under 6 mV and no later node toggles.
 
