@@ -102,18 +102,18 @@ The detector bench (benches/por.sp) runs the detector alone with EN tied high, V
 
 The power-up bench (benches/powerup.sp) runs the whole macro with the sequencer as kit cells at transistor level, so the flops power up as transistors. VDD ramps from 0 to the corner's supply in 1 us, which is what a load switch gives when it closes onto the radio's charged rail and the hardest case for the chokes. A regulator's soft start is slower, and the flops see that as the same rise. The host's baseband, LO, REF and IBIAS mirror are on the same rail and scale with it, and LO and REF run throughout. With EN low through the ramp, EN rises 112 ns after it. With EN tied high, EN follows VDD. "Flops set at release" is read 5 ns before EN_SEQ rises, and a legal state is one that the sequence passes through from reset.
 
-Figures from `make powerup` on the extracted core, except the row of ff_hot with EN tied high, which comes from `signoff sim signoff/okavi.toml powerup --corner ff_hot --samples 0 --at en_high=1` after the bench learned to tell a glitch of the enable from its release:
+Figures from `make powerup` on the extracted core, on the tree of the commit "Supply detector release row on the por bench":
 
 | corner | case | VDD at release (V) | flops set at release | outputs high 20 ns after the ramp | legal | READY (us) | READY after EN (us) | supply peak in the ramp (mA) | 20 to 100 ns after the ramp (uA) | at the end (mA) | RF from VDD in the ramp (mV) | whole run (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | EN low through the ramp | 1.800 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.097 | 0.38 | 5.07 | 2.8 | 0.280 |
-| tt | EN tied high | 1.084 | 0 of 9 | bias_en | yes | 1.752 |  | 0.901 | 384 | 5.09 | 2.8 | 0.281 |
-| ss_cold | EN low through the ramp | 1.620 | 0 of 9 | none | yes | 2.253 | 1.140 | 0.082 | 0.358 | 4.64 | 4.7 | 0.258 |
-| ss_cold | EN tied high | 1.224 | 0 of 9 | bias_en | yes | 1.903 |  | 0.540 | 264 | 4.81 | 4.7 | 0.264 |
-| ff_hot | EN low through the ramp | 1.980 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.112 | 0.581 | 5.25 | 2.4 | 0.277 |
-| ff_hot | EN tied high | 0.953 (first rise at 0.700) | 0 of 9 | bias_en, amp_en | yes | 1.602 |  | 1.267 | 760 | 5.26 | 2.4 | 0.268 |
+| tt | EN low through the ramp | 1.800 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.097 | 0.385 | 5.09 | 2.5 | 0.283 |
+| tt | EN tied high | 1.084 | 0 of 9 | bias_en | yes | 1.752 |  | 0.901 | 384 | 5.11 | 2.5 | 0.283 |
+| ss_cold | EN low through the ramp | 1.620 | 0 of 9 | none | yes | 2.253 | 1.140 | 0.082 | 0.363 | 4.65 | 4.1 | 0.260 |
+| ss_cold | EN tied high | 1.224 | 0 of 9 | bias_en | yes | 1.903 |  | 0.540 | 264 | 4.82 | 4.1 | 0.266 |
+| ff_hot | EN low through the ramp | 1.980 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.112 | 0.411 | 5.27 | 2.3 | 0.290 |
+| ff_hot | EN tied high | 0.953 (first rise at 0.700) | 0 of 9 | bias_en, amp_en | yes | 1.602 |  | 1.266 | 760 | 5.28 | 2.3 | 0.281 |
 
-In both cases every flop is reset when EN_SEQ rises for the last time, and the state 20 ns after the ramp is legal. With EN tied high, READY comes 1.12 to 1.15 us after the detector lets go, part way up the ramp, and the macro draws 0.3 to 0.8 mA at the end of the ramp because the bias is already on. The RF pins stay within 5 mV of VDD during the ramp, and their largest distance from VDD over the whole run is 0.26 to 0.28 V, as in the top bench, and is set when the LO is enabled.
+In both cases every flop is reset when EN_SEQ rises for the last time, and the state 20 ns after the ramp is legal. With EN tied high, READY comes 1.12 to 1.15 us after the detector lets go, part way up the ramp, and the macro draws 0.3 to 0.8 mA at the end of the ramp because the bias is already on. The RF pins stay within 5 mV of VDD during the ramp, and their largest distance from VDD over the whole run is 0.26 to 0.29 V, as in the top bench, and is set when the LO is enabled.
 
 At ff_hot with EN tied high, EN_SEQ rose once at 0.70 V and fell again before the release at 0.95 V. The flops were reset again before the release, so it did no harm here, but it means the 1 us ramp moves the detector node in the range where the 10 us ramp holds it low. The note on the power-up state has what is known of it.
 
