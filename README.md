@@ -24,7 +24,7 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 ## Results
 
-Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (`.ci/run` with HOME unset, 2026-12-20): okavi passed spec (31 of 31 items) and faults (4 of 4), and okavi_core passed drc, lvs, pex, spec and its layout fault. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice. The CI run of the next commit, which only moves one fault to the nominal gain row and drops three runs (below), ended SIGNOFF PASS as well.
+Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (`.ci/run` with HOME unset, 2026-12-20): okavi passed spec (31 of 31 items) and faults (4 of 4), and okavi_core passed drc, lvs, pex, spec and its layout fault. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice. The CI run of the commit "CI time: gain fault on the nominal gain row, bias-tolerance compression and detector release at their worst corners, no every-corner power-down stretch row", which changes only which runs the configuration asks for, ended SIGNOFF PASS for both configurations as well, with the same figures to the printed digits for all 114 that both runs made.
 
 The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other blocks are transistor netlists with estimated wire loads between them. The sequencer is routed by the stock OpenROAD flow. Each row below has up to three sets of figures:
 

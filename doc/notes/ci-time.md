@@ -77,3 +77,21 @@ The clean-clone CI run printed 1218 s for a top run that printed 214.5 s here, a
 ## With the model and the flow
 
 The clean-clone CI run of the commit "Model fit reads records through the spectrum reader; datasheet spectra use the benches' grids" (`.ci/run`, HOME unset, 2026-12-20), with the model bench at three corners, its fault at three corners and the sequencer's flow added, took 55.5 CPU-minutes of user time (`times`), in 10.4 minutes of wall time on eight cores. The ngspice analysis time of the plain decks was 44.3 minutes over 87 runs, the longest the top bench at ff_hot with 2.4 minutes (tools/cputime.py). The model bench printed 71 to 78 s of CPU a corner (its cpu_s figure in the release run of the commit "Review entries for the model, the flow and the drawn core's configuration", with the same benches), and the flow took 74 s of user CPU (`/usr/bin/time` on `flow/seq_flow.sh`). A two-core machine would need about half an hour of wall time for the same work.
+
+## With the bias tolerance, power-down and power-up work
+
+This work adds runs to CI: the two-tone bench at 22 uA at both 1.62 V, 85 C crossings, the compression bench at 18 uA, the powerdown bench with the baseband pins at 0 V and the supply detector's bench. The first clean-clone CI run with them (commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures", `.ci/run` with HOME unset, 2026-12-20) printed 120.0 minutes of ngspice analysis time over 96 runs and 137.5 CPU-minutes of user time (`times`), in 23.8 minutes of wall time on eight cores.
+
+The host was slower than the one of the records above. The same CI run on the tree of the commit "CI note names the release run's tree", the last one before this work, printed 89.5 minutes of analysis time over 87 runs and 107.4 CPU-minutes of user time on this host the same day (18.9 minutes of wall time), against 44.3 and 55.5 in its own record. A two-tone run of that tree alone took 157 s at tt here, against 61 to 71 s in the record, and the present tree's took 161 to 167 s beside it.
+
+Three cuts followed, none of which drops a run that a row of the specification or a gate of the project needs:
+
+| change | runs saved | analysis time saved in the first run (s) |
+|---|---|---|
+| the fault r1_at_r2_width fails gain_every_corner (three nominal runs) instead of the gain row, which reran its eight samples | 5 | 314 |
+| op1db_low_bias and por_release are judged at their worst corners only (ff_hot and ss_cold), with the other corners' figures recorded from `make schematic` and the first run | 4 | 313 |
+| the stretch row powerdown_current_every_corner is gone; its tt and ss_cold figures were below what the transient resolves, as the configuration said | 2 | 220 |
+
+The CI run of the commit "CI time: gain fault on the nominal gain row, bias-tolerance compression and detector release at their worst corners, no every-corner power-down stretch row" then printed 105.3 minutes of analysis time over 85 runs, the longest the top bench at ff_hot with 6.3 minutes, and 124.6 CPU-minutes of user time, in 22.1 minutes of wall time. Both configurations ended SIGNOFF PASS with 60 tests passed.
+
+That is over the aim of 100 CPU-minutes on this host, as the earlier tree already was (107.4). Against that tree the work costs about 16 minutes of analysis time, most of it the two two-tone runs at 22 uA (about 320 s), the compression run at 18 uA (about 150 s), the power-down run with grounded pins (about 100 s) and slower top runs (365 s a run against 275 s in the two CI runs, of which run-to-run spread on the busy host is most: alone at tt the top bench took 216 s against 198 s for the earlier tree). A two-core host as slow as this one would need about 124.6 / 2, or 63 minutes, for the parallel part, plus a few minutes of flow, DRC and tests, which is inside 120 minutes. The miss stands in signoff/pending.
