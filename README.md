@@ -110,6 +110,8 @@ A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 
 
 ## CI time
 
+The clean-clone CI run of the commit "CI time: gain fault on the nominal gain row, bias-tolerance compression and detector release at their worst corners, no every-corner power-down stretch row" (`.ci/run` with HOME unset, 2026-12-20) ended SIGNOFF PASS for both configurations, with 60 tests passed and no failure in the sequencer's testbench. It took 22.1 minutes of wall time on eight cores and 124.6 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 105.3 minutes of analysis time over 85 runs, the longest the top bench at ff_hot with 6.3 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). That misses the aim of 100 CPU-minutes. On the same host the same day, the tree before this work took 107.4 CPU-minutes and 89.5 analysis-minutes, about twice its own record, so the host is slower than before and the runs that the bias tolerance added cost about 16 analysis-minutes. signoff/pending lists the miss, and the note "CI time of the okavi configuration" has the run-by-run figures.
+
 ## Ports
 
 | pin | direction | use |
@@ -151,7 +153,7 @@ Run the tests (measurement code and the sequencer's testbench):
 
     make test
 
-`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate), `make ripple` (the sidebands of 20 mV of supply ripple at 1 MHz, split into AM and PM) and `make gain-temperature` (gain at -40, 27 and 85 C at each corner). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
+`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate), `make ripple` (the sidebands of 20 mV of supply ripple at 1 MHz, split into AM and PM), `make powerup` (the supply detector alone, the macro powering up with EN low and with EN tied high, and every power-up state of the sequencer's flops on the RTL) and `make gain-temperature` (gain at -40, 27 and 85 C at each corner). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
 
 | folder | contents |
 |---|---|
@@ -168,4 +170,4 @@ Run the tests (measurement code and the sequencer's testbench):
 
 ## Open items
 
-signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -30.9 dBm at tt), because amplifier A's offset and the replica's own offset reach the quad untrimmed, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The gain at the crossings where the resistor corner meets the opposite temperature is inside its window by 0.003 dB on the schematic, which leaves no room for mismatch there (the note "Gain window filled by the resistor spread at the crossings"). The supply detector (okavi_por) is a schematic like the other undrawn blocks.
+signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -30.9 dBm at tt), because amplifier A's offset and the replica's own offset reach the quad untrimmed, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The gain at the crossings where the resistor corner meets the opposite temperature is inside its window by 0.003 dB on the schematic, which leaves no room for mismatch there (the note "Gain window filled by the resistor spread at the crossings"). The supply detector (okavi_por) is a schematic like the other undrawn blocks. The CI run misses its aim of 100 CPU-minutes on this host (above).
