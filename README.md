@@ -110,7 +110,7 @@ A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 
 
 ## CI time
 
-The clean-clone CI run of the commit "README: CI time and open items" (`.ci/run` with HOME unset, 2026-12-20), the last one that CI runs on, ended SIGNOFF PASS for both configurations, with 60 tests passed and no failure in the sequencer's testbench. It took 18.9 minutes of wall time on eight cores and 103.8 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 86.9 minutes of analysis time over 85 runs, the longest the top bench at ff_hot with 5.4 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The run of the commit "CI time: gain fault on the nominal gain row, bias-tolerance compression and detector release at their worst corners, no every-corner power-down stretch row" on the same host half an hour earlier asked for the same 85 runs and printed 105.3 analysis-minutes and 124.6 CPU-minutes, so this host moves the figure by about a fifth from run to run. The tree before this work printed 89.5 and 107.4 there the same day, about twice its own record. The aim of 100 CPU-minutes is therefore not held with margin, and signoff/pending says so. The note "CI time of the okavi configuration" has the run-by-run figures.
+The clean-clone CI run of the commit "README: CI time and open items" (`.ci/run` with HOME unset, 2026-12-20), after which only documents and the wording of signoff/pending changed, ended SIGNOFF PASS for both configurations, with 60 tests passed and no failure in the sequencer's testbench. It took 18.9 minutes of wall time on eight cores and 103.8 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 86.9 minutes of analysis time over 85 runs, the longest the top bench at ff_hot with 5.4 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The run of the commit "CI time: gain fault on the nominal gain row, bias-tolerance compression and detector release at their worst corners, no every-corner power-down stretch row" on the same host half an hour earlier asked for the same 85 runs and printed 105.3 analysis-minutes and 124.6 CPU-minutes, so this host moves the figure by about a fifth from run to run. The tree before this work printed 89.5 and 107.4 there the same day, about twice its own record. The aim of 100 CPU-minutes is therefore not held with margin, and signoff/pending says so. The note "CI time of the okavi configuration" has the run-by-run figures.
 
 ## Ports
 
