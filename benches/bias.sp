@@ -17,7 +17,11 @@ Vae ae_src 0 pwl(0 0 420n 0 421n {vdd} 1200n {vdd} 1201n 0)
 Rbe be_src bias_en 500
 Rae ae_src amp_en 500
 
-Xdut vdd 0 ibias bias_en amp_en ampon ntail vsref vbn vbp okavi_bias
+Xdut vdd 0 ibias bias_en amp_en ampon ntail vsref vbn vbp tails_on okavi_bias
+
+* TAILS_ON into the sequencer's synchroniser flop and its wire
+Xtl tl tails_on 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ctl tails_on 0 10f
 
 * nine converter tails, drains at S
 Xt1 s ntail 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.8 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -48,7 +52,7 @@ Xa2 ao ampon vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.
 
 .control
 set num_threads=1
-save v(vdd) v(ibias) v(bias_en) v(amp_en) v(ampon) v(ntail) v(vsref) v(vbn) v(vbp) i(vsup) i(vnu) i(vpu) i(vs) @m.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+save v(vdd) v(ibias) v(bias_en) v(amp_en) v(ampon) v(tails_on) v(ntail) v(vsref) v(vbn) v(vbp) i(vsup) i(vnu) i(vpu) i(vs) @m.xt1.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.2n 2000n
 
 * Event times are taken from the vectors, to the 0.2 ns step, so that no
@@ -126,6 +130,25 @@ let tf10 = vecmin(time + tend * ((v(ntail) gt v10) or (time lt tfe)))
 if tf10 lt tend
   let ntail_fall_ns = (tf10 - tf90) * 1e9
   echo "ntail_fall_ns = $&ntail_fall_ns"
+end
+
+* tail-on flag after AMP_EN, with the tail current it rose at, and its fall after the enables
+let tflag = vecmin(time + tend * ((v(tails_on) lt half) or (time lt tae)))
+if tflag lt tend
+  let tails_on_ns = (tflag - tae) * 1e9
+  echo "tails_on_ns = $&tails_on_ns"
+  let iflag = vecmax(itail * (time ge tflag) * (time lt tflag + 0.2e-9))
+  let tails_on_pct = 100 * iflag / itfin
+  echo "tails_on_pct = $&tails_on_pct"
+else
+  echo "Error: TAILS_ON never rose"
+end
+let tflag_off = vecmin(time + tend * ((v(tails_on) gt half) or (time lt tfe)))
+if tflag_off lt tend
+  let tails_off_ns = (tflag_off - tfe) * 1e9
+  echo "tails_off_ns = $&tails_off_ns"
+else
+  echo "Error: TAILS_ON stayed high after the enables fell"
 end
 
 * VSREF dips while NTAIL draws its charge from the IBIAS diode

@@ -13,7 +13,7 @@ ren_amp VDD AMP_EN 1k
 ren_lo VDD LO_EN 1k
 
 * okavi_analog opened between amplifier A and the converter gates
-xbias VDD 0 IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP okavi_bias
+xbias VDD 0 IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP TAILS_ON okavi_bias
 xamp VDD 0 XP XN GPA GNA S VSREF VBN VBP AMPON okavi_amp
 xcore VDD 0 GP GN S NTAIL LOP LON RFP RFN YP YN okavi_core
 xfb VDD 0 BBP BBN XP XN YP YN AMPON okavi_fb
@@ -28,6 +28,7 @@ cw_yp YP 0 10f
 cw_yn YN 0 10f
 cw_s S 0 10f
 cw_ntail NTAIL 0 20f
+cw_tails_on TAILS_ON 0 20f
 xload RFP RFN VDD 0 okavi_rfload
 * LO held low, so the quad sits in one of its switching states
 rlos LOS 0 50

@@ -12,7 +12,8 @@ xib IBIAS 0 okavi_ibias
 ren_bias VDD BIAS_EN 1k
 ren_amp VDD AMP_EN 1k
 ren_lo VDD LO_EN 1k
-xdut VDD 0 BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN okavi_analog
+xdut VDD 0 BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN TAILS_ON okavi_analog
+ctails TAILS_ON 0 20f
 xload RFP RFN VDD 0 okavi_rfload
 
 * LO pin held at a rail through the source's 50 ohm, so the driver holds one phase high

@@ -10,9 +10,13 @@
 * off the LO edges, because an analog step rejected right after a d_cosim output event
 * makes ngspice back up behind the Icarus time, which the shim cannot follow.
 * EN falls 350 ns after READY, enough for the last 200 ns gain window, and the run ends
-* 300 ns later, when the tails have ramped down (about 200 ns at tt and ss_cold).
+* 300 ns later, when the tails have ramped down (about 200 ns at tt and ss_cold). With a
+* late host bias source (ibias_on) READY waits for the tails, so EN falls 0.5 us later.
 .param ton=112n
-.param toff=1.6023u
+.param toff={ibias_on > 0 ? 2.1023u : 1.6023u}
+.csparam ton={ton}
+.csparam toff={toff}
+.csparam tstop={toff + 0.2977u}
 
 vdd VDD 0 {vdd}
 vbbp bbsp 0 dc {vdd/2} sin({vdd/2} {side} {tone})
@@ -32,8 +36,8 @@ xready READY 0 0 VDD VDD readyb sky130_fd_sc_hd__inv_1
 .control
 set wr_vecnames
 set wr_singlescale
-save v(rfp) v(rfn) v(bbp) v(bbn) v(en) v(ready) v(vdd) v(xdut.amp_en) v(xdut.lo_en) v(xdut.xanalog.lop) v(xdut.xanalog.lon)
-tran 20p 1.9u 0 40p
+save v(rfp) v(rfn) v(bbp) v(bbn) v(en) v(ready) v(vdd) v(xdut.amp_en) v(xdut.lo_en) v(xdut.xanalog.lop) v(xdut.xanalog.lon) v(xdut.xanalog.ntail)
+tran 20p $&tstop 0 40p
 wrdata top.dat v(rfp) v(rfn) v(bbp) v(bbn) v(en) v(ready)
 
 * RF pins against VDD over the whole run, enable edges and EN falling included
@@ -45,6 +49,24 @@ if maximum(excursion_n) gt rf_peak
   let rf_peak = maximum(excursion_n)
 end
 echo "rf_peak_v = $&rf_peak"
+
+* Tail gate line settled within 2% of its level before EN falls, and READY after it
+let tfinal = toff - 1n
+let ntail_final = 0
+meas tran ntail_final find v(xdut.xanalog.ntail) at=$&tfinal
+if ntail_final gt 0.1
+  let ntail_off = abs(v(xdut.xanalog.ntail) - ntail_final) gt 0.02*ntail_final
+  let tails_settled = vecmax(time*ntail_off*(time lt toff))
+  let tails_settled_us = (tails_settled - ton)*1e6
+  echo "tails_settled_us = $&tails_settled_us"
+  let tready = vecmin(time + (v(ready) lt vsup/2) + (time lt ton))
+  if tready lt 1
+    let ready_after_tails_ns = (tready - tails_settled)*1e9
+    echo "ready_after_tails_ns = $&ready_after_tails_ns"
+  end
+else
+  echo "note: the tail gate line stayed below 0.1 V"
+end
 
 * quad gates held high in the amplifier slot
 let vhalf = vsup/2

@@ -6,11 +6,12 @@ xbuf_bias SEQ_BIAS VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
 xbuf_amp SEQ_AMP VSS VSS VDD VDD AMP_EN sky130_fd_sc_hd__buf_2
 xbuf_lo SEQ_LO VSS VSS VDD VDD LO_EN sky130_fd_sc_hd__buf_2
 xbuf_ready SEQ_READY VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
-xanalog VDD VSS BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN okavi_analog
+xanalog VDD VSS BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN TAILS_ON okavi_analog
 
 * enable routing from the logic corner to the blocks
 cw_bias_en BIAS_EN VSS 20f
 cw_amp_en AMP_EN VSS 20f
 cw_lo_en LO_EN VSS 20f
 cw_en_seq EN_SEQ VSS 10f
+cw_tails_on TAILS_ON VSS 20f
 .ends okavi

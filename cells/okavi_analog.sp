@@ -1,6 +1,6 @@
 * Okavi analog level: the five leaf blocks with estimated wire loads
-.subckt okavi_analog VDD VSS BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN
-xbias VDD VSS IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP okavi_bias
+.subckt okavi_analog VDD VSS BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN TAILS_ON
+xbias VDD VSS IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP TAILS_ON okavi_bias
 xamp VDD VSS XP XN GP GN S VSREF VBN VBP AMPON okavi_amp
 xcore VDD VSS GP GN S NTAIL LOP LON RFP RFN YP YN okavi_core
 xfb VDD VSS BBP BBN XP XN YP YN AMPON okavi_fb

@@ -1,5 +1,5 @@
 * okavi_bias: beta-multiplier bias, IBIAS input with tail gate ramp, VSREF
-.subckt okavi_bias VDD VSS IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP
+.subckt okavi_bias VDD VSS IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP TAILS_ON
 
 * Every PMOS in the logic has L = 0.35 because a 0.15 um pfet_01v8 leaks about
 * 50 nA/um at ff_hot, which alone would break the 0.1 uA power-down budget.
@@ -51,22 +51,22 @@ XSUS kick VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XSUR kick on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds kick low in power-down
 XSU VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ tens of uA into 1.6 pF on VBP
 
-* IBIAS input switch
-* The pin floats up to the host source's compliance in power-down, so the diode hangs from it
-* through a transmission gate, and the gate line is held at VSS. Both switch devices are long
-* for leakage with the whole supply across them.
-XIBN IBIAS on ib VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ carries it where VDD is high
-XIBP IBIAS on_n ib VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ carries it at ss_cold, pin 0.34 V above the diode there
+* IBIAS input diode
+* The switch sits in the diode's drain-to-gate link, where it carries no DC, so the pin sits
+* at the bare diode's VGS. In power-down it opens and XIBH holds the gate line at VSS, so
+* the pin draws only leakage and floats up to the host source's compliance.
+XIB IBIAS ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail unit / 25; L=0.8 keeps the ratio within 5% over corners
+XIBN IBIAS on ib VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for leakage with the whole supply across it
+XIBP IBIAS on_n ib VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ conducts at ss_cold, where the NMOS is off at 0.83 V
 XIBH ib on_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ gate line at VSS in power-down
 
-* IBIAS input diode
-XIB ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail unit / 25; L=0.8 keeps the ratio within 5% over corners
-
 * tail line ramp
-* The NMOS of the gate is wide because at ss_cold, 1.62 V, it passes the
-* 0.84 V diode level barely above threshold. XRR then sets the ramp.
-XTGN ramp amp_en ib VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ settles NTAIL at ss_cold
-XTGP ramp amp_en_n ib VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ helps at ff_hot
+* The ramp draws its charge from the pin, because the input switch is weak at ss_cold and
+* drawing it from the gate line lifted the pin by 0.26 V for half a microsecond. The NMOS
+* of the gate is wide because at ss_cold, 1.62 V, it passes the 0.83 V diode level barely
+* above threshold. XRR then sets the ramp.
+XTGN ramp amp_en IBIAS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ settles NTAIL at ss_cold
+XTGP ramp amp_en_n IBIAS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ helps at ff_hot
 XRR ramp NTAIL VSS sky130_fd_pr__res_high_po w=0.69 l=30.7  $ 15 kohm into about 5 pF of tails, 135 to 160 ns rise
 XTD NTAIL amp_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 210 ns fall
 
@@ -77,6 +77,16 @@ XTD NTAIL amp_en_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.121
 XDP up_n VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ threshold current, 0.6 uA at tt
 XDN up_n NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail unit / 25
 XDH up_n on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds up_n high in power-down
+
+* tail-on flag for the sequencer
+* The same tail copy pulls against half a multiplier unit, so TAILS_ON rises when the tails
+* carry 17 to 41% of their current over the corners and the IBIAS tolerance. The sequencer
+* holds lo_en, and so READY, until it has seen the flag, so a late or missing IBIAS gives no READY.
+XFP tails_n VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of XMP1, 5 uA at tt
+XFN tails_n NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail unit / 25
+XFH tails_n on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ flag low in power-down
+XFIP TAILS_ON tails_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic
+XFIN TAILS_ON tails_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic
 
 * VSREF from a copy of IBIAS
 * VSREF must track the tail VDSAT, which moves with process and temperature but not

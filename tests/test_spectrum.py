@@ -181,10 +181,10 @@ def wake_record(path, ready_at, sideband_from, vdd=1.8, enable_at=100e-9, disabl
                  [time, 1.5 + out / 2, 1.5 - out / 2, 0.9 + pin / 2, 0.9 - pin / 2, en, ready])
 
 
-def wake(path):
+def wake(path, ready_may_stay_low=False):
     args = spectrum.argparse.Namespace(
         measure="wake", file=str(path), start=0.0, window=200e-9, lo=LO, tone=5e6,
-        tones=(4e6, 5e6), points=4096, prefix="")
+        tones=(4e6, 5e6), points=4096, prefix="", ready_may_stay_low=ready_may_stay_low)
     return spectrum.measure_wake(spectrum.load_wrdata(str(path)), args)
 
 
@@ -201,6 +201,11 @@ def test_wake_picks_later_event(tmp_path, ready_at, sideband_from, wake_us):
     assert figures["gain_db"] == pytest.approx(-6.0206, abs=0.01)
     assert figures["ready_us"] == pytest.approx((ready_at - 100e-9) * 1e6, abs=0.002)
     assert figures["wake_us"] == pytest.approx(wake_us, abs=0.011)
+    settle_after_ready = wake_us - figures["ready_us"] if sideband_from > ready_at else None
+    if settle_after_ready is not None:
+        assert figures["settle_after_ready_us"] == pytest.approx(settle_after_ready, abs=0.011)
+    else:
+        assert figures["settle_after_ready_us"] < 0
 
 
 def test_wake_without_ready_fails(tmp_path):
@@ -208,6 +213,24 @@ def test_wake_without_ready_fails(tmp_path):
     wake_record(path, ready_at=5e-6, sideband_from=1e-6)
     with pytest.raises(spectrum.SpectrumError, match="crossing"):
         wake(path)
+
+
+def test_wake_without_ready_where_allowed(tmp_path):
+    # a missing bias current: READY stays low and the sideband never appears
+    path = tmp_path / "top.dat"
+    wake_record(path, ready_at=5e-6, sideband_from=5e-6)
+    figures = wake(path, ready_may_stay_low=True)
+    assert figures["ready_rose"] == 0
+    assert "ready_us" not in figures and "wake_us" not in figures
+    assert figures["gain_db"] < -200
+
+
+def test_wake_with_ready_where_it_may_stay_low(tmp_path):
+    path = tmp_path / "top.dat"
+    wake_record(path, ready_at=1.25e-6, sideband_from=1.0e-6)
+    figures = wake(path, ready_may_stay_low=True)
+    assert "ready_rose" not in figures
+    assert figures["ready_us"] == pytest.approx(1.15, abs=0.002)
 
 
 def ripple_record(path, depth=0.0, deviation=0.0, am_phase=0.4, pm_phase=1.1, extra=None,

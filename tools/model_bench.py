@@ -90,8 +90,9 @@ vdd VDD 0 {{vdd}}
 xib IBIAS 0 okavi_ibias
 ren_bias VDD BIAS_EN 1k
 ren_amp VDD AMP_EN 1k
-xbias VDD 0 IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP okavi_bias
+xbias VDD 0 IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP TAILS_ON okavi_bias
 cw_ntail NTAIL 0 20f
+cw_tails_on TAILS_ON 0 20f
 cw_vsref VSREF 0 10f
 """
 

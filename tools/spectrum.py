@@ -210,7 +210,12 @@ def measure_wake(record, args):
     half = record["v(en)"].max() / 2
     enable = first_crossing(time, record["v(en)"], half, time[0])
     disable = first_crossing(time, record["v(en)"], half, enable, rising=False)
-    ready = first_crossing(time, record["v(ready)"], half, enable)
+    try:
+        ready = first_crossing(time, record["v(ready)"], half, enable)
+    except SpectrumError:
+        if not args.ready_may_stay_low:
+            raise
+        ready = None
     out = record["v(rfp)"] - record["v(rfn)"]
     pins = record["v(bbp)"] - record["v(bbn)"]
 
@@ -228,11 +233,14 @@ def measure_wake(record, args):
     final = gains[-1]
     outside = np.flatnonzero(np.abs(gains - final) > 0.5)
     settle = ends[outside[-1] + 1] if len(outside) else ends[0]
+    if ready is None:
+        return {"gain_db": final, "settle_us": (settle - enable) * 1e6, "ready_rose": 0}
     return {
         "gain_db": final,
         "ready_us": (ready - enable) * 1e6,
         "settle_us": (settle - enable) * 1e6,
         "wake_us": (max(ready, settle) - enable) * 1e6,
+        "settle_after_ready_us": (settle - ready) * 1e6,
     }
 
 
@@ -252,6 +260,8 @@ def main(argv=None):
     parser.add_argument("--ripple", type=float, default=1e6, help="supply ripple frequency, Hz")
     parser.add_argument("--points", type=int, default=1 << 14)
     parser.add_argument("--prefix", default="")
+    parser.add_argument("--ready-may-stay-low", action="store_true",
+                        help="wake: print ready_rose = 0 where READY never rises, in place of failing")
     args = parser.parse_args(argv)
     path = args.file
     if not os.path.isabs(path):
