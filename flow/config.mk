@@ -22,10 +22,12 @@ export SLOW_LIB_FILES = $(SEQ_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SEQ_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# The rows snap, so the core is given exactly: 53 sites by 8 rows with one row of margin
+# The rows snap, so the core is given exactly: 53 sites by 9 rows with one row of margin
 # above and below. It is under the platform grid's 27.2 um strap pitch, hence the own PDN.
-export DIE_AREA = 0 0 25.30 27.20
-export CORE_AREA = 0.46 2.72 24.84 24.48
+# Eight rows held the nine-flop sequencer, but with eleven flops detailed placement failed
+# at 92% utilisation after buffering (DPL-0036).
+export DIE_AREA = 0 0 25.30 29.92
+export CORE_AREA = 0.46 2.72 24.84 27.20
 export PDN_TCL = $(FLOW_DIR)pdn.tcl
 export PLACE_DENSITY = 0.95
 

@@ -1,12 +1,14 @@
 // Wake-up sequencer of the Okavi mixer.
-// EN is synchronised to REF in two stages, then bias_en is asserted and a three-bit
-// counter spaces amp_en, lo_en and ready 8, 8 and 4 REF cycles apart. EN low resets
-// every flop asynchronously, and the REF gate then holds the internal clock high, so
-// nothing toggles in power-down.
+// EN and the bias block's TAILS_ON flag are each synchronised to REF in two stages. bias_en
+// follows EN, and a three-bit counter spaces amp_en, lo_en and ready 8, 8 and 4 REF cycles
+// apart, except that the count holds at the lo_en step until the synchronised flag says the
+// tails carry their current. EN low resets every flop asynchronously, and the REF gate then
+// holds the internal clock high, so nothing toggles in power-down.
 
 module okavi_seq (
   input  logic EN,
   input  logic REF,
+  input  logic TAILS_ON,
   output logic bias_en,
   output logic amp_en,
   output logic lo_en,
@@ -15,7 +17,9 @@ module okavi_seq (
 
   logic       clock;
   logic [1:0] sync;
+  logic [1:0] tails;
   logic [2:0] count;
+  logic       waiting;
 
   // REF gate
   // The clock idles high, so EN rising can make only a falling edge and EN falling
@@ -27,14 +31,21 @@ module okavi_seq (
   assign clock = REF | ~EN;
 `endif
 
-  // Synchroniser
+  // Synchronisers
   always_ff @(posedge clock or negedge EN)
-    if (!EN) sync <= '0;
-    else     sync <= {sync[0], 1'b1};
+    if (!EN) begin
+      sync  <= '0;
+      tails <= '0;
+    end else begin
+      sync  <= {sync[0], 1'b1};
+      tails <= {tails[0], TAILS_ON};
+    end
 
   // Counter and enables
-  // A runt clock pulse at EN rising reaches every flop, but only sync[0] can change
-  // then. Everything below holds its reset value until sync[1] is set.
+  // A runt clock pulse at EN rising reaches every flop, but only sync[0] and tails[0]
+  // can change then. Everything below holds its reset value until sync[1] is set.
+  assign waiting = amp_en && count == 3'd7 && !tails[1];
+
   always_ff @(posedge clock or negedge EN)
     if (!EN) begin
       count   <= '0;
@@ -43,10 +54,10 @@ module okavi_seq (
       lo_en   <= 1'b0;
       ready   <= 1'b0;
     end else begin
-      if (bias_en && !ready) count <= count + 3'd1;
+      if (bias_en && !ready && !waiting) count <= count + 3'd1;
       bias_en <= sync[1];
       amp_en  <= amp_en || (bias_en && count == 3'd7);
-      lo_en   <= lo_en  || (amp_en  && count == 3'd7);
+      lo_en   <= lo_en  || (amp_en  && count == 3'd7 && tails[1]);
       ready   <= ready  || (lo_en   && count == 3'd3);
     end
 

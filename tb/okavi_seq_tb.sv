@@ -7,9 +7,12 @@ module okavi_seq_tb;
   localparam real FIRST_EDGE = 25.0;
   localparam real SETTLE = 2.0;
   localparam int REPORTED = 20;
+  localparam real TAILS_RISE = 140.0;
+  localparam real TAILS_FALL = 200.0;
 
   logic EN;
   logic REF;
+  wire  TAILS_ON;
   wire  bias_en;
   wire  amp_en;
   wire  lo_en;
@@ -29,9 +32,20 @@ module okavi_seq_tb;
   real fallen_at [4];
   int rises [4];
 
+  // Tail flag as the bias block gives it with IBIAS present, or held by a test case
+  logic tails_normal = 1'b0;
+  logic tails_forced = 1'b0;
+  bit   tails_held;
+  assign TAILS_ON = tails_held ? tails_forced : tails_normal;
+
+  always @(amp_en)
+    if (amp_en === 1'b1) tails_normal <= #(TAILS_RISE) 1'b1;
+    else                 tails_normal <= #(TAILS_FALL) 1'b0;
+
   okavi_seq dut (
     .EN(EN),
     .REF(REF),
+    .TAILS_ON(TAILS_ON),
     .bias_en(bias_en),
     .amp_en(amp_en),
     .lo_en(lo_en),
@@ -56,9 +70,10 @@ module okavi_seq_tb;
 `else
   always @(dut.clock) if (idle) flop_toggles = flop_toggles + 1;
   always @(dut.sync) if (idle) flop_toggles = flop_toggles + 1;
+  always @(dut.tails) if (idle) flop_toggles = flop_toggles + 1;
   always @(dut.count) if (idle) flop_toggles = flop_toggles + 1;
   always @(outputs) if (idle) flop_toggles = flop_toggles + 1;
-  initial watched_nets = 4;
+  initial watched_nets = 5;
 `endif
 
   // Output edges
@@ -139,6 +154,48 @@ module okavi_seq_tb;
     end
   endtask
 
+  // Flag late: bias_en and amp_en as usual, lo_en on the third REF edge after the flag (the
+  // second when the flag changes on an edge, which may or may not see it), ready 4 cycles on
+  task automatic check_late(real raised, real arrived);
+    real tolerance = SETTLE / PERIOD;
+    real normal_step;
+    real spacing;
+    for (int i = 0; i < 4; i++) begin
+      if (rises[i] != 1) begin
+        fail($sformatf("output %0d rose %0d times with the flag late", i, rises[i]));
+        return;
+      end
+      if (phase(risen_at[i]) > SETTLE)
+        fail($sformatf("output %0d rose %0.2f ns after a REF edge", i, phase(risen_at[i])));
+    end
+
+    spacing = cycles(raised, risen_at[0]);
+    if (spacing < 2.0 - 1e-6 || spacing > 3.0 + tolerance)
+      fail($sformatf("output 0 after %0.3f cycles, expected 2 to 3", spacing));
+    spacing = cycles(risen_at[0], risen_at[1]);
+    if (spacing < 8.0 - tolerance || spacing > 8.0 + tolerance)
+      fail($sformatf("output 1 after %0.3f cycles, expected 8", spacing));
+
+    normal_step = risen_at[1] + 8.0 * PERIOD;
+    spacing = cycles(arrived, risen_at[2]);
+    if (phase(arrived) < 1e-6 ? !near(risen_at[2], later(normal_step, arrived + 2.0 * PERIOD))
+                                && !near(risen_at[2], later(normal_step, arrived + 3.0 * PERIOD))
+                              : !near(risen_at[2], later(normal_step, arrived + 3.0 * PERIOD - phase(arrived))))
+      fail($sformatf("output 2 %0.3f cycles after the flag arrived %0.2f ns after a REF edge",
+                     spacing, phase(arrived)));
+    spacing = cycles(risen_at[2], risen_at[3]);
+    if (spacing < 4.0 - tolerance || spacing > 4.0 + tolerance)
+      fail($sformatf("output 3 after %0.3f cycles, expected 4", spacing));
+  endtask
+
+  function automatic bit near(real at, real expected);
+    return at > expected - SETTLE && at < expected + SETTLE;
+  endfunction
+
+  function automatic real later(real a, real b);
+    return a > b ? a : b;
+  endfunction
+
   // EN falling clears every output at once
   task automatic check_clear(real fell, logic [3:0] previous);
     real first = fell + 1e9;
@@ -167,6 +224,9 @@ module okavi_seq_tb;
 
   initial begin
     real raised;
+    real arrived;
+    static int late_edges [4] = '{6, 7, 9, 20};
+    static real flag_low [3] = '{1.0, 5 * PERIOD, 20 * PERIOD};
 
     // Reset from an unknown EN
     EN = 1'bx;
@@ -214,6 +274,76 @@ module okavi_seq_tb;
     #(24 * PERIOD);
     check_sequence(raised);
     power_down(3 * PERIOD);
+
+    // Flag falling after lo_en and after READY, for a glitch, 5 cycles and 20 cycles
+    // The test takes the flag over while it is high, so it never glitches at the handover.
+    wake(10.0, raised);
+    @(posedge lo_en);
+    tails_forced = 1'b1;
+    tails_held = 1'b1;
+    @(posedge REF);
+    #(12.0);
+    tails_forced = 1'b0;
+    #(2 * PERIOD);
+    tails_forced = 1'b1;
+    #(4 * PERIOD);
+    check_sequence(raised);
+    foreach (flag_low[j]) begin
+      @(posedge REF);
+      #(30.0);
+      tails_forced = 1'b0;
+      #(flag_low[j]);
+      if (outputs !== 4'b1111) fail($sformatf("outputs %b with the flag low after READY", outputs));
+      tails_forced = 1'b1;
+      #(5 * PERIOD);
+    end
+    if (outputs !== 4'b1111 || rises[3] != 1) fail($sformatf("outputs %b after the flag returned", outputs));
+    drop_enable(4 * PERIOD);
+
+    // Flag late, its arrival swept across one REF period at several edges after amp_en
+    foreach (late_edges[j])
+      for (real offset = 0.0; offset < PERIOD; offset = offset + (offset < 1.0 ? 0.05 : 1.0)) begin
+        tails_forced = 1'b0;
+        wake(10.0, raised);
+        @(posedge amp_en);
+        repeat (late_edges[j]) @(posedge REF);
+        #(offset);
+        tails_forced = 1'b1;
+        arrived = $realtime;
+        #(10 * PERIOD);
+        check_late(raised, arrived);
+        drop_enable(4 * PERIOD);
+      end
+
+    // Flag absent for 60 cycles, then arriving
+    tails_forced = 1'b0;
+    wake(20.0, raised);
+    #(60 * PERIOD);
+    if (outputs !== 4'b0011 || rises[0] != 1 || rises[1] != 1)
+      fail($sformatf("outputs %b after 60 cycles without the flag", outputs));
+    @(posedge REF);
+    #(17.0);
+    tails_forced = 1'b1;
+    arrived = $realtime;
+    #(10 * PERIOD);
+    check_late(raised, arrived);
+    drop_enable(4 * PERIOD);
+
+    // EN falling while the count waits for the flag, then a wake with the flag
+    for (real delay = 19.3 * PERIOD; delay < 60 * PERIOD; delay = delay + 7.9 * PERIOD) begin
+      tails_forced = 1'b0;
+      wake(10.0, raised);
+      #(delay);
+      if (outputs !== 4'b0011) fail($sformatf("outputs %b while waiting for the flag", outputs));
+      drop_enable(4 * PERIOD);
+      wake(10.0, raised);
+      @(posedge amp_en);
+      #(TAILS_RISE);
+      tails_forced = 1'b1;
+      #(14 * PERIOD);
+      check_sequence(raised);
+      drop_enable(4 * PERIOD);
+    end
 
     $display("trials = %0d", trials);
     $display("watched_nets = %0d", watched_nets);

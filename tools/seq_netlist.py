@@ -73,7 +73,7 @@ def main():
     parser.add_argument("--cells", type=Path, required=True)
     parser.add_argument("--watch", type=Path, required=True)
     parser.add_argument("--kit-spice", type=Path, default=KIT / "spice/sky130_fd_sc_hd.spice")
-    parser.add_argument("--ports", default="VDD VSS EN REF BIAS_EN AMP_EN LO_EN READY",
+    parser.add_argument("--ports", default="VDD VSS EN REF TAILS_ON BIAS_EN AMP_EN LO_EN READY",
                         help="the subcircuit's ports, which must follow the module's inputs and then its outputs")
     args = parser.parse_args()
 

@@ -1,11 +1,12 @@
 # Wake-up sequencer
 
-The sequencer (okavi_seq) turns the macro on in four steps counted in REF cycles. EN is synchronised to REF by two flops, and bias_en follows one cycle later. A three-bit counter then spaces amp_en, lo_en and ready 8, 8 and 4 cycles apart, so READY rises 22 or 23 cycles (1.10 to 1.15 us) after EN. EN low resets every flop asynchronously.
+The sequencer (okavi_seq) turns the macro on in four steps counted in REF cycles. EN is synchronised to REF by two flops, and bias_en follows one cycle later. A three-bit counter then spaces amp_en, lo_en and ready 8, 8 and 4 cycles apart, so READY rises 22 or 23 cycles (1.10 to 1.15 us) after EN. The LO step also waits for the bias block's TAILS_ON flag, which tells us that the converter tails carry their current, so a late or missing IBIAS holds back lo_en and READY instead of giving a READY with a dead output. EN low resets every flop asynchronously.
 
 | port | direction | function |
 |---|---|---|
 | EN | in | asynchronous enable, low resets every flop |
 | REF | in | 20 MHz reference clock |
+| TAILS_ON | in | high once the tails carry about half their current, asynchronous to REF |
 | bias_en | out | releases the bias |
 | amp_en | out | releases amplifier A and the loop |
 | lo_en | out | releases the LO driver |
@@ -13,23 +14,35 @@ The sequencer (okavi_seq) turns the macro on in four steps counted in REF cycles
 
 ## Logic
 
-REF enters a single kit cell, an or2b_1 with EN on its inverted input, whose output is the clock of all nine flops (clock = REF | !EN). With EN low the clock sits high. REF then drives only the NOR stage inside the cell, where its NMOS pulls an output that is already low and its PMOS sits above a PMOS that EN holds off, so it draws no supply current and nothing after it toggles.
+REF enters a single kit cell, an or2b_1 with EN on its inverted input, whose output is the clock of all eleven flops (clock = REF | !EN). With EN low the clock sits high. REF then drives only the NOR stage inside the cell, where its NMOS pulls an output that is already low and its PMOS sits above a PMOS that EN holds off, so it draws no supply current and nothing after it toggles.
 
-The clock idles high on purpose. EN rising can then make only a falling clock edge, and the first rising edge after EN is a real REF edge. EN falling while REF is low does make a rising edge, but it comes through three gate stages while EN resets the flops directly, so every flop is already in reset when it arrives. A runt clock pulse at EN rising reaches every flop, but only sync[0] has D different from Q at that moment. All other flops hold their reset value until sync[1] is set, which is what the synchroniser is there to protect.
+The clock idles high on purpose. EN rising can then make only a falling clock edge, and the first rising edge after EN is a real REF edge. EN falling while REF is low does make a rising edge, but it comes through three gate stages while EN resets the flops directly, so every flop is already in reset when it arrives. A runt clock pulse at EN rising reaches every flop, but only the first flops of the two synchronisers, sync[0] and tails[0], can have D different from Q at that moment. All other flops hold their reset value until sync[1] is set, which is what the synchronisers are there to protect.
 
 | flops | D | rises at REF edge |
 |---|---|---|
 | sync[0] | 1 | 1 |
 | sync[1] | sync[0] | 2 |
+| tails[0] | TAILS_ON | first edge after the flag |
+| tails[1] | tails[0] | one edge later |
 | bias_en | sync[1] | 3 |
-| count[2:0] | count + 1 while bias_en and not ready | 4 onwards |
+| count[2:0] | count + 1 while bias_en and not ready, held at 7 while amp_en is set and tails[1] is not | 4 onwards |
 | amp_en | set when bias_en and count = 7 | 11 |
-| lo_en | set when amp_en and count = 7 | 19 |
-| ready | set when lo_en and count = 3 | 23 |
+| lo_en | set when amp_en, count = 7 and tails[1] | 19, or later if the flag is late |
+| ready | set when lo_en and count = 3 | 4 edges after lo_en, 23 at the earliest |
 
 Edge 1 is the first REF rising edge after EN. When EN rises exactly on a REF edge, that edge may or may not count, so bias_en comes 2 to 3 cycles after EN. Every output comes straight from a flop.
 
-Yosys maps the RTL to 20 cells of sky130_fd_sc_hd: nine dfrtp_1, the or2b_1 gate, three a41o_1, two xnor2_1 and one each of inv_1, nand2b_1, nand4b_1, and3b_1 and o21a_1, 315 um2 and 316 transistors. The D input of sync[0] is tied to VDD in the SPICE netlist, so the netlist contains no tie cell.
+Yosys maps the RTL to 25 cells of sky130_fd_sc_hd: eleven dfrtp_1, the or2b_1 gate, two each of a41o_1, inv_1 and xnor2_1, and one each of a21o_1, and2_0, nand4_1, nor2b_1, o2111ai_1, o21ai_0 and o21bai_1. They cover 375 um2 and hold 416 transistors in the kit's cell netlists. The D input of sync[0] is tied to VDD in the SPICE netlist, so the netlist contains no tie cell, and TAILS_ON goes straight to the D input of tails[0].
+
+## Waiting for the tails
+
+TAILS_ON comes from the bias block. It rises about 100 to 200 ns after amp_en when IBIAS is present, because the tails ramp over about 150 ns, and it falls 100 to 300 ns after amp_en falls. amp_en rises on edge 11 and the counter reaches 7 again on edge 18, so a flag that rises less than 300 ns (6 cycles) after amp_en is through the synchroniser in time and the sequence runs exactly as without the wait. With IBIAS present that leaves at least 100 ns of margin.
+
+When the flag is late, the counter stops at 7 with amp_en set and waits. The flag is sampled by the first REF rising edge after it rises, tails[1] follows one edge later, and lo_en is set on the edge after that. So lo_en rises on the third REF edge after the flag, 2 to 3 cycles after it. A flag that changes on a REF edge may or may not be seen by that edge, and lo_en then comes on the second or the third edge. READY follows lo_en by 4 cycles as usual, because the counter restarts from 0 when lo_en is set. For example, with EN just after a REF edge, a flag that rises 1.16 us after EN is seen on edge 24 (1.20 us), so lo_en rises on edge 26 (1.30 us) and READY on edge 30 (1.50 us).
+
+If the flag never rises, bias_en and amp_en are set and lo_en and READY are not, for as long as EN stays high. Once lo_en is set, the counter no longer looks at the flag, so a flag that falls between lo_en and READY does not hold READY back, and READY stays set until EN falls, whatever the flag does afterwards. EN low during the wait clears every flop as usual.
+
+Note that the flag may still be high from the last enable when EN rises again after a short power-down. This does no harm, because the LO step comes about 0.95 us after EN and the old flag falls at most 0.3 us after amp_en falls, so the new flag is the one that is sampled.
 
 ## Build
 
@@ -47,7 +60,7 @@ kit_cells.spice is for plain ngspice runs with the combined SKY130 library. Unde
 
 ## d_cosim wrapper
 
-The wrapper deck defines okavi_seq with the ports of the transistor netlist (VDD VSS EN REF BIAS_EN AMP_EN LO_EN READY). Inside, adc_bridge models with thresholds at vdd/2 feed d_cosim, which runs okavi_seq.vvp in Icarus, and dac_bridge models drive the outputs from 0 to vdd with 100 ps edges. The inputs map to EN and REF and the outputs to bias_en, amp_en, lo_en and ready in the module's declaration order, which the netlist script checks. The dac_bridge output is an ideal source to ground, so each output should drive only a buffer input.
+The wrapper deck defines okavi_seq with the ports of the transistor netlist (VDD VSS EN REF TAILS_ON BIAS_EN AMP_EN LO_EN READY). Inside, adc_bridge models with thresholds at vdd/2 feed d_cosim, which runs okavi_seq.vvp in Icarus, and dac_bridge models drive the outputs from 0 to vdd with 100 ps edges. The three inputs map to EN, REF and TAILS_ON and the outputs to bias_en, amp_en, lo_en and ready in the module's declaration order, which the netlist script checks against the subcircuit's ports. Since the bridge has a single threshold, TAILS_ON should reach it as a logic level from a gate in the bias block, not as a slow analog ramp. The dac_bridge output is an ideal source to ground, so each output should drive only a buffer input.
 
 The vvp file is named as `$ROOT/build/seq/okavi_seq.vvp` in the .model line. signoff replaces $ROOT in every deck and included file, .model lines included, then links the file into the run folder and points sim_args at that link, because ngspice lowers the case of sim_args. A path relative to the run folder would not work, since `signoff sim` and `signoff run` use run folders of different depth. For a plain ngspice run, $ROOT has to be replaced by hand (with sed, for example).
 
@@ -55,14 +68,27 @@ Note that the wrapper and the transistor netlist share the subcircuit name. If o
 
 ## Results
 
-The testbench sweeps EN rising over one REF period (0 to 1 ns in 0.05 ns steps, then 1 ns steps, the edge included) and checks every output's spacing in cycles and that it rises on a REF edge. It drops EN at 68 points spread over the whole sequence and on 24 REF edges, checks that all outputs fall together within 2 ns, and counts toggles of every flop output, flop clock pin and internal net while EN is low. The first test starts from an unknown EN and counts any x or z output after EN has been low.
+The testbench drives TAILS_ON as the bias block does with IBIAS present, 140 ns after amp_en rises and 200 ns after it falls. It sweeps EN rising over one REF period (0 to 1 ns in 0.05 ns steps, then 1 ns steps, the edge included) and checks every output's spacing in cycles and that it rises on a REF edge. It drops EN at 68 points spread over the whole sequence and on 24 REF edges, checks that all outputs fall together within 2 ns, and counts toggles of every flop output, flop clock pin and internal net while EN is low. The first test starts from an unknown EN and counts any x or z output after EN has been low.
+
+The cases of a late or missing IBIAS drive the flag directly:
+
+| case | trials | checked |
+|---|---|---|
+| flag late by 6, 7, 9 or 20 REF edges after amp_en, plus an offset swept over one period in the steps of the EN sweep | 276 | bias_en and amp_en as usual, lo_en on the third REF edge after the flag (second or third when the flag changes on an edge), READY 4 cycles later, each output once |
+| flag absent for 60 cycles, then rising | 1 | outputs 0011 after 60 cycles, then lo_en and READY as above |
+| flag falling after lo_en for 2 cycles, then after READY for 1 ns, 5 and 20 cycles | 1 | the normal sequence, and all outputs staying high |
+| EN falling while the counter waits (6 points from 19.3 to 58.8 cycles), each followed by a wake with the flag | 12 | outputs 0011 while waiting, all outputs clear together, nothing toggles, then the normal sequence |
+
+The 6-edge case puts the flag on either side of the last edge that still gives the normal timing. There lo_en comes on the normal edge 19 when the flag is seen at edge 17, and one edge later otherwise.
 
 | view | trials | failures | unknown_outputs |
 |---|---|---|---|
-| RTL | 162 | 0 | 0 |
-| gate netlist, 18 flop outputs and clock pins and 11 other nets watched | 162 | 0 | 0 |
+| RTL | 452 | 0 | 0 |
+| gate netlist, 22 flop outputs and clock pins and 14 other nets watched | 452 | 0 | 0 |
 
-The trial decks raise EN at 112 ns with REF at 20 MHz (1 ns edges, 50 ohm), buffer each output with a kit buf_2 and load READY with an inv_1. Times are taken at 0.9 V on the buffered outputs at tt.
+The planted fault tests/faults/ready_with_lo_en.patch sets READY on the same condition as lo_en. The bench then reports 354 failures on each view, mostly READY 0 cycles after lo_en instead of 4.
+
+The analog figures below are from the nine-flop sequencer before TAILS_ON was added and have not been repeated on the current netlist. The trial decks raise EN at 112 ns with REF at 20 MHz (1 ns edges, 50 ohm), buffer each output with a kit buf_2 and load READY with an inv_1. Times are taken at 0.9 V on the buffered outputs at tt.
 
 | view | bias_en | amp_en | lo_en | ready | all low after EN falls |
 |---|---|---|---|---|---|
@@ -75,9 +101,22 @@ With EN low and REF running at ff, 1.98 V and 85 C, the sequencer draws 4.3 nA a
 
 ## Power-up
 
-EN is the only reset of the nine flops. A host register that resets low holds them in reset while VDD ramps, but a part that is always on will often have EN tied high, and then the flops start in whatever state the transistors fall into. We ran the RTL from each of the 512 power-up states with EN high and REF running (tb/okavi_seq_powerup_tb.sv). Only 24 of them are states of the sequence. READY is high at once in 256 of them, and in 200 it stays high while amp_en or lo_en never rises, because the counter stops once READY is set. Such a part reports ready and never transmits until EN is pulsed low (the note "Sequencer stuck with READY high after power-up with EN tied high").
+EN is the only reset of the eleven flops. A host register that resets low holds them in reset while VDD ramps, but a part that is always on will often have EN tied high, and then the flops start in whatever state the transistors fall into. We ran the RTL from each of the 2048 power-up states with EN high and REF running for 40 edges (tb/okavi_seq_powerup_tb.sv), once with TAILS_ON high from the start, as when the bias and the tails come up with the supply, and once with TAILS_ON following amp_en by 140 ns. A legal state is one that the sequence passes through from reset with the flag rising once at any time. READY is high at once in 1024 states, and in 800 it stays high while amp_en or lo_en never rises, because the counter stops once READY is set. Such a part reports ready and never transmits until EN is pulsed low (the note "Sequencer stuck with READY high after power-up with EN tied high").
 
-A rule on EN would be broken in ordinary use, so the macro has its own supply detector, okavi_por, between the EN pin and the sequencer. It passes EN as EN_SEQ once VDD has passed about one PMOS threshold, and holds EN_SEQ low below that, which resets every flop. The RTL and the flow are unchanged, and the sequencer's EN port is now driven by EN_SEQ.
+| power-up states with EN high | flag high from the start | flag following amp_en | nine flops, before TAILS_ON |
+|---|---|---|---|
+| states | 2048 | 2048 | 512 |
+| legal | 59 | 59 | 24 |
+| normal sequence (READY with the full lead on every enable and on the flag) | 52 | 52 | 13 |
+| READY high at power-up | 1024 | 1024 | 256 |
+| READY early | 1996 | 1996 | 499 |
+| enables out of order | 1716 | 1716 | 429 |
+| never complete | 800 | 800 | 200 |
+| never complete, with READY high | 800 | 800 | 200 |
+
+The full lead is 20 edges from bias_en, 12 from amp_en, 4 from lo_en and 6 from the first edge that sees the flag. The two flag cases give the same counts, and each is four times the nine-flop count except for the legal states, whose definition now includes the flag's synchroniser. So the tails flops add no new way to fail at power-up. A state that is not legal can still give a READY before the flag has been seen, for example one that starts with lo_en set, which is one more reason why the supply detector below must reset every flop.
+
+A rule on EN would be broken in ordinary use, so the macro has its own supply detector, okavi_por, between the EN pin and the sequencer. It passes EN as EN_SEQ once VDD has passed about one PMOS threshold, and holds EN_SEQ low below that, which resets every flop. The sequencer's EN port is driven by EN_SEQ.
 
 | device | size (W/L, um) | role |
 |---|---|---|
@@ -89,6 +128,8 @@ A rule on EN would be broken in ordinary use, so the macro has its own supply de
 With EN low, XPD is off, so the detector draws only leakage in power-down, and EN rising reaches the sequencer within 2 ns. With EN high it draws 2.9 to 4.2 uA through the pull-down.
 
 ### Figures
+
+The transistor-level figures in this section were taken with the nine-flop sequencer, before TAILS_ON was added, and have not been repeated.
 
 The detector bench (benches/por.sp) runs the detector alone with EN tied high, VDD rising over 10 us and the sequencer's transistor netlist as load. A second copy on a steady supply has EN raised from 50 ohm for the delay and the current. Figures from `make powerup`, schematic:
 
@@ -125,7 +166,7 @@ EN may be tied high or driven from a host register, and no order between EN and 
 
 The sequencer is also placed and routed by the kit's stock OpenROAD flow (ORFS) for sky130hd, which the specification asks of the logic. flow/seq_flow.sh calls the flow's own Makefile from outside with flow/config.mk, then times the final database at each corner on its own and prints the figures. `make flow` writes everything to build/flow, and the seq_flow bench of signoff/okavi.toml runs the same script into its own run folder. The flow synthesises rtl/okavi_seq.sv itself (slang front end), so its netlist is not the one in build/seq that the analog benches use.
 
-The block is small, so the floorplan is given exactly. The die is 25.30 by 27.20 um and the core 24.38 by 21.76 um (53 sites by 8 rows), with one 2.72 um row of margin above and below and 0.46 um at the sides. The core is narrower than the platform grid's 27.2 um strap pitch, where the stock PDN stops (PDN-0185), so flow/pdn.tcl has met4 and met5 straps 1.6 um wide on a 10.88 um pitch. They start 5.44 um into the core, because a met3 via pad next to an IO pin breaks m3.2 in the KLayout deck while the router's own check passes.
+The block is small, so the floorplan is given exactly. The die is 25.30 by 29.92 um and the core 24.38 by 24.48 um (53 sites by 9 rows), with one 2.72 um row of margin above and below and 0.46 um at the sides. The core had 8 rows for the nine-flop sequencer, but with eleven flops the cells filled 92% of it after buffering and detailed placement failed, so it grew by a row (the note "Sequencer placement failed with eleven flops on eight rows"). The core is narrower than the platform grid's 27.2 um strap pitch, where the stock PDN stops (PDN-0185), so flow/pdn.tcl has met4 and met5 straps 1.6 um wide on a 10.88 um pitch. They start 5.44 um into the core, because a met3 via pad next to an IO pin breaks m3.2 in the KLayout deck while the router's own check passes.
 
 | setting | value | why |
 |---|---|---|
@@ -154,28 +195,31 @@ flow/okavi_seq.sdc is read by the flow and by the timing sessions of the script.
 | inputs | driven by a kit buf_2 |
 | outputs | 10 fF (a kit buffer in okavi_analog and its wire), output delay 10 ns max and 0 min |
 | EN | at most 2 ns to every flop's RESET_B, no hold check |
+| TAILS_ON | clock tails, 50 ns, virtual, input delay 0; at most 2 ns to the D pin of tails[0], no hold check |
 
-Output delays count from the registers' mean clock arrival (`at_mean_arrival` of the sign-off tool's sdc.tcl), which is the ideal REF edge before the tree is built. EN has no clock, because it is asynchronous to REF. It resets every flop and gates the clock, and the synchroniser takes its release, so it gets only a bound on how fast the reset reaches the nine flops. The bound names the reset pins, because EN also passes the clock gate into the tree. That EN reaches the reset pins ahead of the clock edge that EN falling can make is shown by the transistor netlist run above, not by this timing.
+Output delays count from the registers' mean clock arrival (`at_mean_arrival` of the sign-off tool's sdc.tcl), which is the ideal REF edge before the tree is built. EN has no clock, because it is asynchronous to REF. It resets every flop and gates the clock, and the synchroniser takes its release, so it gets only a bound on how fast the reset reaches the eleven flops. The bound names the reset pins, because EN also passes the clock gate into the tree. That EN reaches the reset pins ahead of the clock edge that EN falling can make is shown by the transistor netlist run above, not by this timing.
+
+TAILS_ON is asynchronous to REF as well and goes only to the first flop of its synchroniser, so it too gets a 2 ns bound and no hold check. The bound ends at the registers' data pins, which the flag reaches only at tails[0]. Unlike EN, the port has an input delay on a virtual clock of its own (tails). The OpenSTA in this OpenROAD counts a D pin that only an unclocked port reaches as an unconstrained endpoint even when a bound covers it, and the script's check_setup would then stop the bench (the note "TAILS_ON bound counted as unconstrained"). EN's pins are reset pins with recovery checks, which that check does not look at. The bound overrides the setup check between the two clocks, so the virtual clock adds no requirement of its own.
 
 ### Results
 
 The script times the final database in one OpenROAD session per corner. Each session loads only that corner's Liberty and the final database, extracts parasitics with the kit's OpenRCX rules for the corner (max at slow, min at fast), reads the SDC with the tree marked as built, and fails if check_setup finds an unclocked register, an unconstrained endpoint or an output without a delay. The bench prints the worse of the two corners.
 
-Figures from the extracted layout, `make flow` on 2026-12-20, repeated by `signoff sim signoff/okavi.toml seq_flow` with the same figures:
+Figures from the extracted layout of the eleven-flop sequencer, `bash flow/seq_flow.sh` into an empty folder (the command of `make flow`):
 
-| corner | Liberty | RC | setup slack (ns) | hold slack (ns) | REF setup slack (ns) |
-|---|---|---|---|---|---|
-| slow | ss_100C_1v60 | max | 1.355 | 0.641 | 38.273 |
-| fast | ff_n40C_1v95 | min | 1.720 | 0.161 | 39.295 |
+| corner | Liberty | RC | setup slack (ns) | hold slack (ns) | REF setup slack (ns) | TAILS_ON bound slack (ns) |
+|---|---|---|---|---|---|---|
+| slow | ss_100C_1v60 | max | 1.230 | 0.625 | 38.264 | 1.240 |
+| fast | ff_n40C_1v95 | min | 1.669 | 0.153 | 39.291 | 1.762 |
 
-The worst setup path at both corners is the EN bound to count[2]'s RESET_B, and the worst REF path is bias_en to its output port. The worst hold path is sync[1] to bias_en. The flow's own figures, from one session with both corners loaded, were 1.366 ns setup and 0.160 ns hold. The detailed router left no violation (an empty report), and the KLayout DRC of the final GDS (`make drc` of the flow) found none.
+The worst setup path at both corners is the EN bound to count[2]'s RESET_B, with the TAILS_ON bound 0.01 ns behind it at the slow corner, and the worst REF path is ready to its output port. The worst hold path is tails[0] to tails[1]. The flow's own figures, from one session with both corners loaded, were 1.240 ns setup and 0.154 ns hold. The detailed router left no violation (an empty report), and the KLayout DRC of the final GDS (`make drc` of the flow) found none. The TAILS_ON slack comes from a separate session on the same database, SDC and parasitics.
 
-The routed block has 9 dfrtp_1, 12 other logic cells and an inverter, 3 clock buffers after the or2b gate, 5 port buffers (clkdlybuf4s25_1), 5 tap cells and 33 fill cells. The cells other than fill cover 428 um2, 81% of the 530.5 um2 core.
+The routed block has 11 dfrtp_1, 13 other logic cells (three of them half adders of the counter), an inverter and a tie cell, 3 clock buffers after the or2b gate, 6 port buffers (clkdlybuf4s25_1), 5 tap cells and 29 fill cells. The cells other than fill cover 509 um2, 85% of the 596.8 um2 core.
 
-The whole of `make flow` (flow, DRC and both timing sessions) took 73.3 s user and 14.3 s system CPU time and 76.1 s wall clock from an empty build/flow, under `/usr/bin/time`, on a host shared with other jobs.
+The whole of the script (flow, DRC and both timing sessions) took 155 s user and 17 s system CPU time and 148 s wall clock from an empty folder, under the shell's `time`. The nine-flop tree took 142 s user and 138 s wall clock on the same host the same hour, against the 73 s user recorded for it earlier on a quieter host, so the extra flops and the larger core cost about 13 s of CPU time and the rest is the host. Clock tree synthesis, global routing and detailed routing take most of it.
 
 ### DRC coverage
 
-The flow's KLayout deck checks only the back-end and grid rules (its FEOL switch is off) and runs on four threads, and the project can't change either without copying the deck. Two further checks were run once on the same GDS and are not part of the bench. A copy of the deck with FEOL on, on one thread, found nothing, so npc.2 next to the conb_1 tie cell did not occur here. Magic's full sky130A deck (`drc style drc(full)`) found nothing either, once clkdlybuf4s15_1 was kept out (see the note "Kit delay buffer breaks licon.8a").
+The flow's KLayout deck checks only the back-end and grid rules (its FEOL switch is off) and runs on four threads, and the project can't change either without copying the deck. Two further checks are not part of the bench and were run by hand on the final GDS, first of the nine-flop block and again of the eleven-flop one. A copy of the deck with FEOL on, on one thread, found nothing, so npc.2 next to the conb_1 tie cell did not occur here. Magic's full sky130A deck (`drc style drc(full)` on the flattened block) found nothing either, once clkdlybuf4s15_1 was kept out (see the note "Kit delay buffer breaks licon.8a").
 
 The flow's metal density fill does not reach the kit's metal layers. With USE_FILL = 1 the flow's KLayout technology file maps no fill purpose, so the 36 metal fill shapes (on met2, met3 and met4 in the DEF) landed on GDS layers 7/28, 9/28 and 11/28, which sky130 does not use, and the DRC neither saw nor counted them. USE_FILL is therefore 0, and the block's metal is filled by the level that places it. A run with USE_FILL = 0 (`bash flow/seq_flow.sh /tmp/flowtry`) gave the same slacks, no route violation and no DRC error, with the same 33 filler cells in the rows, in 74 s of user CPU.
