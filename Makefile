@@ -93,14 +93,18 @@ gain-temperature: python-deps seq layout
 	  build/gain_temperature/gain_temperature.csv --command "$(strip $(GAIN_TEMPERATURE))"
 
 # The supply detector alone, power-up of the macro with EN low through the supply ramp and with EN
-# tied high, at the locked corners, and every power-up state of the sequencer's flops on the RTL
+# tied high, the top bench with the host's bias source starting 1 us after EN (EN at 112 ns) and
+# absent, at the locked corners, and every power-up state of the sequencer's flops on the RTL
 POWERUP_SIM := signoff sim $(CONFIG) powerup --corner $(DATASHEET_CORNERS) --at en_high=0,1 --samples 0 -j 2
 POR_SIM := signoff sim $(CONFIG) por --corner $(DATASHEET_CORNERS) --samples 0 -j 2
+IBIAS_SIM := signoff sim $(CONFIG) top_ibias --corner $(DATASHEET_CORNERS) --at ibias_on=1.112e-6 --at ibias=20e-6,0 \
+  --samples 0 -j 2
 
 powerup: python-deps seq layout
 	@rm -rf build/powerup && mkdir -p build/powerup
 	$(POR_SIM) --out build/powerup/por > build/powerup/por.log 2>&1 || { tail -20 build/powerup/por.log; exit 1; }
 	$(POWERUP_SIM) --out build/powerup/signoff > build/powerup/signoff.log 2>&1 || { tail -20 build/powerup/signoff.log; exit 1; }
+	$(IBIAS_SIM) --out build/powerup/ibias > build/powerup/ibias.log 2>&1 || { tail -20 build/powerup/ibias.log; exit 1; }
 	iverilog -g2012 -s okavi_seq_powerup_tb -o build/powerup/states.vvp tb/okavi_seq_powerup_tb.sv rtl/okavi_seq.sv
 	vvp -n build/powerup/states.vvp > build/powerup/states.log
 	$(PYTHON) tools/powerup_table.py build/powerup --title "Extracted core, make powerup ($(TODAY))" > build/powerup/table.md

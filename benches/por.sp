@@ -7,7 +7,7 @@
 vdd VDD 0 pwl(0 0 10u {vdd})
 xpor VDD 0 VDD EN_SEQ okavi_por
 cw EN_SEQ 0 10f
-xseq VDD 0 EN_SEQ 0 bias_en amp_en lo_en ready okavi_seq
+xseq VDD 0 EN_SEQ 0 0 bias_en amp_en lo_en ready okavi_seq
 
 * steady supply, EN raised at 11 us from the host's register through 50 ohm, and the
 * detector on a source of its own for its current
@@ -17,7 +17,7 @@ ven ensrc 0 pwl(0 0 11u 0 11.001u {vdd})
 ren ensrc EN2 50
 xpor2 VPOR2 0 EN2 EN_SEQ2 okavi_por
 cw2 EN_SEQ2 0 10f
-xseq2 VDD2 0 EN_SEQ2 0 bias_en2 amp_en2 lo_en2 ready2 okavi_seq
+xseq2 VDD2 0 EN_SEQ2 0 0 bias_en2 amp_en2 lo_en2 ready2 okavi_seq
 
 * measurement aids against half the supply
 brel rel 0 v = v(EN_SEQ) - v(VDD)/2

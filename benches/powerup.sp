@@ -73,11 +73,13 @@ save i(vdd) v(half) v(ready_rel) v(seq_rel) v(en_rel) v(rfp_exc) v(rfn_exc)
 + v(xdut.seq_bias) v(xdut.seq_amp) v(xdut.seq_lo) v(xdut.seq_ready)
 + v(xdut.xseq.n_sync_0) v(xdut.xseq.n_sync_1)
 + v(xdut.xseq.n_count_0) v(xdut.xseq.n_count_1) v(xdut.xseq.n_count_2)
++ v(xdut.xseq.n_tails_0) v(xdut.xseq.n_tails_1)
 tran 100p $&tstop 0 200p
 let failed = 0
 
 * Sequencer state just before the detector releases it for good and 20 ns after the ramp
-* The code weighs bias_en 1, amp_en 2, lo_en 4, ready 8, sync[0] 16, sync[1] 32 and count 64.
+* The code weighs bias_en 1, amp_en 2, lo_en 4, ready 8, sync[0] 16, sync[1] 32, count 64 and
+* the tail flag's synchroniser 512.
 * A flop more than 10% of the supply from both rails is counted as unresolved, because with no
 * noise in the simulation a latch can sit balanced until a clock edge or the reset moves it.
 * The release is looked for from 0.5 V, below which no gate has a defined output. An earlier
@@ -112,7 +114,7 @@ foreach point 1 2
   let code = 0
   let weight = 1
   let unresolved = 0
-  foreach node xdut.seq_bias xdut.seq_amp xdut.seq_lo xdut.seq_ready xdut.xseq.n_sync_0 xdut.xseq.n_sync_1 xdut.xseq.n_count_0 xdut.xseq.n_count_1 xdut.xseq.n_count_2
+  foreach node xdut.seq_bias xdut.seq_amp xdut.seq_lo xdut.seq_ready xdut.xseq.n_sync_0 xdut.xseq.n_sync_1 xdut.xseq.n_count_0 xdut.xseq.n_count_1 xdut.xseq.n_count_2 xdut.xseq.n_tails_0 xdut.xseq.n_tails_1
     let level = -1
     meas tran level find v($node) at=tsample
     if level gt 1.8*vsample
@@ -130,7 +132,7 @@ foreach point 1 2
   end
   let outputs = code - 16*floor(code/16)
   let sync = floor(code/16) - 4*floor(code/64)
-  let count = floor(code/64)
+  let count = floor(code/64) - 8*floor(code/512)
   echo "state_code_$tag = $&code"
   echo "outputs_code_$tag = $&outputs"
   echo "count_$tag = $&count"

@@ -1,7 +1,7 @@
 * Okavi macro: analog level, supply detector, wake-up sequencer and its output buffers
 .subckt okavi VDD VSS BBP BBN LO REF IBIAS EN RFP RFN READY
 xpor VDD VSS EN EN_SEQ okavi_por
-xseq VDD VSS EN_SEQ REF SEQ_BIAS SEQ_AMP SEQ_LO SEQ_READY okavi_seq
+xseq VDD VSS EN_SEQ REF TAILS_ON SEQ_BIAS SEQ_AMP SEQ_LO SEQ_READY okavi_seq
 xbuf_bias SEQ_BIAS VSS VSS VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
 xbuf_amp SEQ_AMP VSS VSS VDD VDD AMP_EN sky130_fd_sc_hd__buf_2
 xbuf_lo SEQ_LO VSS VSS VDD VDD LO_EN sky130_fd_sc_hd__buf_2

@@ -79,8 +79,8 @@ XDN up_n NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=
 XDH up_n on VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds up_n high in power-down
 
 * tail-on flag for the sequencer
-* The same tail copy pulls against half a multiplier unit, so TAILS_ON rises when the tails
-* carry 17 to 41% of their current over the corners and the IBIAS tolerance. The sequencer
+* A second tail copy pulls against half a multiplier unit, so TAILS_ON rises when the tails
+* carry a quarter to a half of their current (24 to 46% over the corners). The sequencer
 * holds lo_en, and so READY, until it has seen the flag, so a late or missing IBIAS gives no READY.
 XFP tails_n VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of XMP1, 5 uA at tt
 XFN tails_n NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.8 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ tail unit / 25

@@ -13,6 +13,8 @@ NEEDED = ["first_rise_v", "release_v", "state_code_release", "unresolved_release
           "ready_us", "idd_ramp_peak_ma",
           "idd_after_ramp_ma", "idd_end_ma", "rf_ramp_peak_v", "rf_peak_v"]
 POR_FIGURES = ["reset_from_v", "release_v", "en_delay_ns", "powerdown_na", "enabled_ua"]
+IBIAS_CASES = {"2e-05": "IBIAS 1 us after EN", "0.0": "IBIAS absent"}
+IBIAS_FIGURES = ["gain_db", "settle_us", "rf_peak_v"]
 STATE_FIGURES = ["states", "legal_states", "normal_sequence", "ready_at_power_up", "early_ready",
                  "out_of_order", "never_complete", "never_complete_with_ready"]
 
@@ -43,7 +45,7 @@ def release_text(figures):
 def flops_text(figures):
     code = int(figures["state_code_release"])
     unresolved = int(figures["unresolved_release"])
-    text = f"{bin(code).count('1')} of 9"
+    text = f"{bin(code).count('1')} of 11"
     return text + (f", {unresolved} unresolved" if unresolved else "")
 
 
@@ -96,6 +98,38 @@ def main(argv=None):
                 f"{figures['ready_us']:.3f} | {wake} | {figures['idd_ramp_peak_ma']:.3f} | "
                 f"{figures['idd_after_ramp_ma'] * 1e3:.3g} | {figures['idd_end_ma']:.2f} | "
                 f"{figures['rf_ramp_peak_v'] * 1e3:.1f} | {figures['rf_peak_v']:.3f} |")
+
+    lines += ["", "| corner | case | tails settled after EN (us) | READY after EN (us) | READY after the tails (ns) | "
+              "gain within 0.5 dB after EN (us) | gain (dB) | RF from VDD (V) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for case, label in IBIAS_CASES.items():
+            log = folder / "ibias" / "spec" / "top_ibias" / f"{corner}_ibias_{case}_ibias_on_1.112e-06" / "run.log"
+            if not log.exists():
+                missing.append(f"{corner} {label}: no {log}")
+                continue
+            # the deck prints into run.log and the wake measure into post.log
+            figures = read_figures(log)
+            post = log.with_name("post.log")
+            if post.exists():
+                figures.update(read_figures(post))
+            absent = [name for name in IBIAS_FIGURES if name not in figures]
+            late = case != "0.0"
+            if late:
+                absent += [name for name in ("tails_settled_us", "ready_us", "ready_after_tails_ns")
+                           if name not in figures]
+            elif figures.get("ready_rose") != 0:
+                absent.append("ready_rose = 0")
+            if absent:
+                missing.append(f"{corner} {label}: {', '.join(absent)} not printed")
+                continue
+            if late:
+                ready = (f"{figures['tails_settled_us']:.3f} | {figures['ready_us']:.3f} | "
+                         f"{figures['ready_after_tails_ns']:.0f}")
+            else:
+                ready = "never | never | "
+            lines.append(f"| {corner} | {label} | {ready} | {figures['settle_us']:.3f} | "
+                         f"{figures['gain_db']:.2f} | {figures['rf_peak_v']:.3f} |")
 
     states = folder / "states.log"
     if states.exists():
