@@ -9,9 +9,9 @@ The replica loop is the point of the design. Amplifier A drives the gates of the
 Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot). R1 is chosen to centre the gain between the resistor extremes, including the crossings where the high resistor corner meets 85 C.
 
 ```
-   EN, REF ──> okavi_seq ──> bias_en, amp_en, lo_en (kit buffers) ──> READY
+   EN ──> okavi_por ──> okavi_seq (REF, TAILS_ON) ──> bias_en, amp_en, lo_en (kit buffers) ──> READY
                                  │
-   IBIAS ────> okavi_bias ──> VBN, VBP, VSREF, NTAIL (tail ramp), AMPON
+   IBIAS ────> okavi_bias ──> VBN, VBP, VSREF, NTAIL (tail ramp), AMPON, TAILS_ON
                                  │
                                  ▼
    BBP/BBN ── R2 ──> X ──> okavi_amp ──> G ──┬──> replica unit ──> replica switch ──> Y ── R1 ── header ── VDD
@@ -100,7 +100,7 @@ At the crossings between the locked corners ("Okavi at the crossing corners" in 
 
 ## Bias current, power-down, supply and power-up
 
-IBIAS is 20 uA +/- 10% from a current source whose compliance ends at VDD. In operation the pin sits at 0.78 V (ff_hot) to 1.17 V (ss_cold with 22 uA), so the source needs about 0.45 V of headroom at 1.62 V. In power-down a transmission gate opens in series with the IBIAS input diode and the diode's gate line is held at VSS, so the pin draws only leakage and floats up to the source's compliance. The power-down current is now counted as the current of VDD and of the IBIAS source together: 0.0074 uA at ff_hot with the baseband pins at VDD/2 and 0.0076 uA with them held at 0 V by a sleeping filter (extracted core, CI run above), against 0.181 uA of VDD alone and 19.9 uA at IBIAS before. About 34 uA of DC flows out of each baseband pin into the filter in operation, because amplifier A's summing nodes sit near 1.26 V at tt.
+IBIAS is 20 uA +/- 10% from a current source whose compliance ends at VDD. The pin goes straight to the drain of the input diode, and a transmission gate in the diode's drain-to-gate link carries no DC, so in operation the pin sits at the bare diode's VGS: 0.76 V at ff_hot, 0.79 V at tt and 0.84 V at ss_cold with 22 uA and 1.62 V (bias bench, schematic). That leaves the source about 0.78 V of headroom at 1.62 V, where the switch in series with the pin left it 0.45 V. In power-down the gate opens and the diode's gate line is held at VSS, so the pin draws only leakage (0.08 pA at ff_hot) and floats up to the source's compliance. The power-down current is now counted as the current of VDD and of the IBIAS source together: 0.0074 uA at ff_hot with the baseband pins at VDD/2 and 0.0076 uA with them held at 0 V by a sleeping filter (extracted core, CI run above), against 0.181 uA of VDD alone and 19.9 uA at IBIAS before. About 34 uA of DC flows out of each baseband pin into the filter in operation, because amplifier A's summing nodes sit near 1.26 V at tt.
 
 Over the bias tolerance every transistor of the signal path stays saturated at 1.62 V and 85 C (30.5 mV least, at ss with 22 uA), and the 1 dB point stays at -10.36 dBm or above with 18 uA.
 
@@ -119,17 +119,17 @@ The clean-clone CI run of the commit "README: CI time and open items" (`.ci/run`
 | BBP, BBN | analog in | baseband from the transmit filter, common mode VDD/2; about 34 uA of DC flows out of each pin through R2, because the summing nodes sit near 1.26 V |
 | LO | digital in | 200 MHz square wave, 0 to VDD |
 | REF | digital in | 20 MHz reference clock for the sequencer |
-| IBIAS | analog in | 20 uA +/- 10% into the pin from a current source that holds it up to 1.17 V (at 1.62 V supply); switched off in power-down, when the pin floats up to the source's compliance; every converter tail is 25 times this current |
+| IBIAS | analog in | 20 uA +/- 10% into the pin from a current source that holds it up to 0.84 V (at 1.62 V supply); switched off in power-down, when the pin floats up to the source's compliance; every converter tail is 25 times this current |
 | EN | digital in | asynchronous enable; low is power-down; may be high while VDD ramps, or tied high |
 | RFP, RFN | analog out | open drains of the quad, to off-chip RF chokes at VDD and a 100 ohm differential load |
-| READY | digital out | high once the sequencer has released the LO |
+| READY | digital out | high once the tails carry their current and the LO has run for four REF cycles, so the output is valid; never high with IBIAS missing |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 ## Blocks
 
 | cell | contents | current at tt |
 |---|---|---|
-| okavi_bias | beta multiplier with start-up and power-down, switched IBIAS input and tail ramp, VSREF from a VGS difference that tracks the tail VDSAT, AMPON hold | 81 uA |
+| okavi_bias | beta multiplier with start-up and power-down, IBIAS input diode with its drain-to-gate switch and tail ramp, VSREF from a VGS difference that tracks the tail VDSAT, AMPON hold, tail-on flag (TAILS_ON) for the sequencer | 86 uA |
 | okavi_amp | amplifier A, NMOS-input folded cascode with a two-stage CMFB that holds S at VSREF | 0.3 mA |
 | okavi_core | eight main units and one replica unit with their tails, the quad and the replica switches, drawn by tools/core_layout.py | 4.56 mA |
 | okavi_fb | R1 loads with their power-down header, four R2 | (in the core's current) |
@@ -139,7 +139,7 @@ The clean-clone CI run of the commit "README: CI time and open items" (`.ci/run`
 | okavi | okavi_analog, the supply detector, the sequencer's gate netlist and its output buffers | |
 | okavi (model/okavi.va) | Verilog-A model of the signal path: input network with both R2, one-pole loop, tail-limited converter with a cubic term, N main units, LO lag and quad as a tanh of the LO voltage, offset current | |
 
-The sequencer (rtl/okavi_seq.sv) counts REF cycles after a two-flop synchroniser: bias_en, then amp_en 8 cycles later, lo_en 8 cycles after that and READY 4 cycles after lo_en. EN low clears every flop at once, and the REF gate holds the internal clock still in power-down. The supply detector okavi_por passes EN to the sequencer only once VDD has passed about one PMOS threshold, so every flop starts from reset after power-up even with EN tied high, and no order between VDD and EN is needed (the note on the sequencer's power-up state). The sequencer is also placed and routed on sky130hd by the stock OpenROAD flow (flow/), with 1.355 ns of setup slack and 0.161 ns of hold slack at the worse of the slow and fast corners with a 5% derate, no routing violation and no DRC error. The tail gate line ramps over about 140 ns when amp_en rises, and AMPON keeps amplifier A, the bias and the R1 header on after EN falls until the tails have ramped down, so the main current never steps into the chokes.
+The sequencer (rtl/okavi_seq.sv) counts REF cycles after a two-flop synchroniser: bias_en, then amp_en 8 cycles later, lo_en 8 cycles after that and READY 4 cycles after lo_en. The lo_en step also waits for the bias block's TAILS_ON flag, through a second two-flop synchroniser, so READY means that the tails carry their current and the output is valid. With IBIAS present the flag is there about 130 to 150 ns after amp_en and the timing does not change. With IBIAS late, lo_en rises 2 to 3 REF cycles after the flag and READY 4 cycles later, and with IBIAS missing READY never rises. EN low clears every flop at once, and the REF gate holds the internal clock still in power-down. The supply detector okavi_por passes EN to the sequencer only once VDD has passed about one PMOS threshold, so every flop starts from reset after power-up even with EN tied high, and no order between VDD and EN is needed (the note on the sequencer's power-up state). The sequencer is also placed and routed on sky130hd by the stock OpenROAD flow (flow/), with 1.230 ns of setup slack and 0.153 ns of hold slack at the worse of the slow and fast corners with a 5% derate, no routing violation and no DRC error (`bash flow/seq_flow.sh` on the eleven-flop sequencer; the core grew by one row to 24.38 by 24.48 um). The tail gate line ramps over about 140 ns when amp_en rises, and AMPON keeps amplifier A, the bias and the R1 header on after EN falls until the tails have ramped down, so the main current never steps into the chokes.
 
 ## Using the repository
 
