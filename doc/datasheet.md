@@ -41,9 +41,9 @@ The drawn core holds the nine units in a 3 by 3 array with the replica in the mi
 | BBP, BBN | analog in | baseband input, common mode VDD/2; about 34 uA of DC flows out of each pin into the filter |
 | LO | digital in | 200 MHz square wave, 0 to VDD |
 | REF | digital in | 20 MHz reference clock for the sequencer |
-| IBIAS | analog in | 20 uA +/- 10% into the pin; every converter tail runs at 25 times this current; off in power-down |
+| IBIAS | analog in | 20 uA +/- 10% into the pin, which sits at 0.76 to 0.84 V; every converter tail runs at 25 times this current; off in power-down |
 | EN | digital in | enable, asynchronous, low is power-down |
-| READY | digital out | high once the LO is released and the output has settled |
+| READY | digital out | high once the tails carry their current, the LO is released and the output has settled; stays low while IBIAS is missing |
 | RFP, RFN | analog out | open drains of the quad, to off-chip chokes at VDD and the load |
 | VDD, VSS | supply | single supply |
 
@@ -67,7 +67,7 @@ The DC current of the main converter (about 2 mA per pin) flows in through the c
 
 ## Bias current and baseband DC
 
-IBIAS sets every tail, so the full-scale current, the 1 dB point and the power follow it while the gain does not. The source must deliver 20 uA +/- 10% with the pin anywhere from 0.78 V (ff_hot) to 1.17 V (ss_cold with 22 uA, at 1.62 V), which leaves it about 0.45 V of headroom at the lowest supply. In power-down a switch opens in series with the IBIAS input diode, the pin draws only leakage and floats up to the source's compliance, which must not exceed VDD. The wake-up below starts from the pin at VDD. Over the whole tolerance every transistor of the signal path stays saturated at 1.62 V and 85 C, and the 1 dB point stays above -14 dBm at 18 uA.
+IBIAS sets every tail, so the full-scale current, the 1 dB point and the power follow it while the gain does not. The pin is the drain of a diode-connected NMOS, whose drain-to-gate link holds a switch that carries no DC. The source must therefore deliver 20 uA +/- 10% with the pin at the diode's VGS, from 0.76 V (ff_hot) to 0.84 V (ss_cold with 22 uA, at 1.62 V), which leaves it about 0.78 V of headroom at the lowest supply, enough for a cascoded source (bias bench, schematic, run B). In power-down the switch opens and the diode's gate is held at VSS, so the pin draws only leakage and floats up to the source's compliance, which must not exceed VDD. The wake-up below starts from the pin at VDD. The source may also start late or be missing, because READY waits for the tail current (below). Over the whole tolerance every transistor of the signal path stays saturated at 1.62 V and 85 C, and the 1 dB point stays above -14 dBm at 18 uA.
 
 The summing nodes of amplifier A sit near 1.26 V at tt, above the baseband common mode, so about 34 uA of DC flows out of each baseband pin into the filter (gain run at tt, extracted core). The filter's output stage must sink it. In power-down the baseband pins may sit anywhere from VSS to VDD/2 (a sleeping filter), and the R1 header then leaks only picoamperes into them.
 
@@ -79,10 +79,10 @@ EN can be raised at any time. The sequencer synchronises it to REF and then rele
 |---|---|---|---|
 | bias_en | 3 | 0.10 to 0.15 us | beta multiplier starts, within 5% of its current in about 140 ns |
 | amp_en | 11 | 0.50 to 0.55 us | amplifier A and the loop turn on, tails ramp over about 140 ns, quad gates held high |
-| lo_en | 19 | 0.90 to 0.95 us | LO driver switches the quad |
+| lo_en | 19 | 0.90 to 0.95 us | LO driver switches the quad, once the tails carry their current |
 | READY | 23 | 1.10 to 1.15 us | output within 0.5 dB of its final gain |
 
-The loop settles while the quad gates are still held high, so the output is valid from READY on. When EN falls, every flop is reset at once. The amplifier, the bias and the R1 header are held on until the tail current has ramped down, so the main current never steps into the chokes, and the macro then draws only leakage. The RF pins stay within 0.3 V of VDD through the whole sequence, EN falling included.
+The loop settles while the quad gates are still held high, so the output is valid from READY on. The LO step waits for the bias block's tail flag (TAILS_ON), which rises when the tails carry a quarter to a half of their current, 130 to 150 ns after amp_en with IBIAS present. With IBIAS present the flag is always in time and the table above holds. If the IBIAS source starts late, the sequencer holds at the LO step, lo_en follows the flag by 2 to 3 REF cycles and READY comes 4 cycles after lo_en. If IBIAS is missing, READY never rises. When EN falls, every flop is reset at once. The amplifier, the bias and the R1 header are held on until the tail current has ramped down, so the main current never steps into the chokes, and the macro then draws only leakage. The RF pins stay within 0.3 V of VDD through the whole sequence, EN falling included.
 
 ![Wake-up at tt](datasheet/wakeup.png)
 
