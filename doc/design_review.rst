@@ -225,3 +225,32 @@ on the transistor netlists in ``cells/``.
        runs).
      - ``make ripple`` (benches/ripple.sp with the AM and PM split of tools/spectrum.py) at
        the three locked corners, recorded in the datasheet; not in CI.
+   * - R-15 (review of the bias and power-up work)
+     - EN tied high with the host's bias source starting 1 us after EN, or not at all: the
+       sequencer counted REF cycles only, so READY rose 1.14 us after EN with the tails at
+       zero current.
+     - serious
+     - The bias block drives a tail-on flag (TAILS_ON), a copy of one twenty-fifth of a tail
+       against half a multiplier unit, which rises at 24 to 46% of the tail current. The
+       sequencer takes it through a two-flop synchroniser and holds the count at its LO step
+       until it is seen, so READY comes 2 to 3 REF cycles plus 4 cycles after the flag and
+       never without it. With IBIAS present the flag comes 133 to 148 ns after amp_en, so the
+       wake-up is unchanged.
+     - The top bench with the host's source 1 us after EN (``make powerup``): READY 1.54,
+       1.59 and 1.54 us after EN at tt, ss_cold and ff_hot, 199 to 282 ns after the tail
+       gate line has settled within 2%, and the gain within 0.5 dB of its final value from
+       READY on; with IBIAS absent READY never rose. The sequencer's testbench has 290
+       trials of a late, missing or falling flag; wake and function at every corner.
+   * - R-18
+     - The bias bench at ss_cold with 22 uA and 1.62 V: the pin at 1.172 V against 0.83 V for
+       the bare diode, because the switch in series with the pin carries the current near
+       its threshold; the host's source kept 0.45 V of headroom.
+     - minor
+     - The pin goes to the diode's drain and the transmission gate sits in the drain-to-gate
+       link, where it carries no DC. The tail ramp's pass gate now takes NTAIL's charge from
+       the pin, because through the weak switch it lifted the pin by 0.26 V for half a
+       microsecond, and its devices are longer, because in power-down they hold the whole
+       supply and leaked 94 nA at ff_hot (the note on the drain-to-gate switch).
+     - The bias bench prints the pin voltage: 0.838 V at ss_cold with 22 uA at 1.62 V, 0.79 V
+       at tt and 0.76 V at ff_hot. powerdown_current (pin 0.08 pA at ff_hot), bias_startup
+       (145, 159 and 132 ns) and wake with the pin starting at VDD.
