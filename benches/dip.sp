@@ -43,8 +43,8 @@ xpor VDD 0 VDD EN_SEQ okavi_por
 cw EN_SEQ 0 10f
 vref refsrc 0 pulse(0 {vdd} 1.3n 1n 1n 24n 50n)
 rref refsrc REF 50
-* the sequencer gains an input TAILS_ON after REF, tied to VDD here
-xseq VDD 0 EN_SEQ REF bias_en amp_en lo_en ready okavi_seq
+* the tail flag tied high, as with IBIAS present
+xseq VDD 0 EN_SEQ REF VDD bias_en amp_en lo_en ready okavi_seq
 
 * measurement aids against half the supply
 brel rel 0 v = v(EN_SEQ) - v(VDD)/2
@@ -55,6 +55,7 @@ bratio ratio 0 v = v(EN_SEQ)/(v(VDD) + 1m)
 set num_threads=1
 save v(vdd) v(rel) v(ready_rel) v(ratio) v(bias_en) v(amp_en) v(lo_en) v(ready)
 + v(xseq.n_sync_0) v(xseq.n_sync_1) v(xseq.n_count_0) v(xseq.n_count_1) v(xseq.n_count_2)
++ v(xseq.n_tails_0) v(xseq.n_tails_1)
 tran 100p $&tstop 0 200p
 let failed = 0
 let flops_set = 0
@@ -136,7 +137,7 @@ foreach case 1 2 3 4
     meas tran vsample find v(vdd) at=tsample
     let set = 0
     let open = 0
-    foreach node bias_en amp_en lo_en ready xseq.n_sync_0 xseq.n_sync_1 xseq.n_count_0 xseq.n_count_1 xseq.n_count_2
+    foreach node bias_en amp_en lo_en ready xseq.n_sync_0 xseq.n_sync_1 xseq.n_count_0 xseq.n_count_1 xseq.n_count_2 xseq.n_tails_0 xseq.n_tails_1
       let level = -1
       meas tran level find v($node) at=tsample
       if level lt -0.1

@@ -62,8 +62,8 @@ XTIP tb T VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2
 XTIN tb T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic
 
 * EN_SEQ = not (ensb or tb) = EN and up and timer done
-XOP1 on1 tb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ two in series; nine resets and the REF gate, about 30 fF; L = 0.25 leaks as little as 0.35
+XOP1 on1 tb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ two in series; eleven resets and the REF gate, about 35 fF; L = 0.25 leaks as little as 0.35
 XOP2 EN_SEQ ensb on1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ next to the output, so EN finds on1 already at VDD
-XON1 EN_SEQ ensb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nine resets and the REF gate, about 30 fF
-XON2 EN_SEQ tb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nine resets and the REF gate, about 30 fF
+XON1 EN_SEQ ensb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ eleven resets and the REF gate, about 35 fF
+XON2 EN_SEQ tb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ eleven resets and the REF gate, about 35 fF
 .ends okavi_por
