@@ -4,11 +4,11 @@
 .csparam vsupply={vdd}
 
 * VDD comes up in 50 ns, the sequence runs to READY, and then four dips follow one another:
-* to 0 V with 50 ns and 200 ns edges and to 0.4 V with 50 ns and 200 ns edges (R-14), each
-* 0.5 us at the bottom. Each dip starts 1.4 us after the previous one has ended, so the
-* sequence after one dip is the run to READY before the next. One copy of the sequencer run
-* four times costs about two thirds of four copies run side by side, because the 200 ps step
-* limit sets the number of time points and every copy is evaluated at each of them.
+* to 0 V with 50 ns and 200 ns edges and to 0.4 V with 50 ns and 200 ns edges (design review,
+* R-14), each 0.5 us at the bottom. Each dip starts 1.4 us after the previous one has ended,
+* so the sequence after one dip is the run to READY before the next. The 200 ps step limit sets the
+* number of time points, so one copy through 10.2 us costs less than four copies through 4 us:
+* 391 s of CPU against 947 s at tt on the earlier detector.
 * The supply carries 20 mV of 1 MHz ripple throughout, which must not reset the sequencer.
 .param tlow=0.5u
 .param t1=1.6u e1=50n b1=0
