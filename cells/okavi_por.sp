@@ -36,7 +36,7 @@ XHC H D hl2 H sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 p
 XCH VSS H VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.28 pF gate capacitor, four times the density of a MIM cap
 
 * Dip flag D, powered from H
-* XDP raises D to H once VDD is about 0.9 V (ss_cold) to 0.7 V (ff_hot) below H, against the
+* XDP raises D to H once VDD is about 0.85 V (ss_cold) to 0.7 V (ff_hot) below H, against the
 * long pull-down, whose gate is VDD and which fades as VDD falls. With VDD at 0.4 V at ff_hot
 * the pull-down is near its threshold and passes nanoamperes, while XDP has 1.6 V on its gate.
 * L = 0.25 gives 17 times the current of L = 0.5 at ss_cold near the threshold and still leaks
