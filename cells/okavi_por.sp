@@ -26,7 +26,7 @@ XNAN2 nand1 up VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 
 * Held supply H
 * H follows VDD through 1.0 to 1.5 Mohm (two L = 16 PMOS with their gates at VSS) onto 0.28 pF,
-* a time constant of 0.3 to 0.4 us, so it keeps most of the old supply while VDD falls in a few
+* a time constant of 0.3 to 0.55 us, so it keeps most of the old supply while VDD falls in a few
 * hundred ns. The series switch XHC opens once the dip flag D is up, and H then holds through
 * the dip. Every well is H, so H cannot drain into a falling VDD through a junction; the
 * source junction at VDD charges H to within a diode drop when VDD rises faster than H.

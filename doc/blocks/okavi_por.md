@@ -7,7 +7,7 @@ okavi_por sits between the EN pin and the sequencer's enable. EN_SEQ is the acti
 EN_SEQ is EN and `up` and "timer done", from a NOR of `ensb` = not (EN and `up`) and `tb` = not T.
 
 - Level detector `up`, for slow ramps. A PMOS (W = 2, L = 1, gate at EN's inverse) charges `up` against two long NMOS in series whose gates are VDD. The NMOS win while VDD is between about 0.6 V and one PMOS threshold, so `up` is low there, and a small PMOS gated by `ensb` adds hysteresis once EN and `up` are high. With EN low the PMOS is off and nothing conducts.
-- Held supply H. H follows VDD through two PMOS of W = 0.42, L = 16 with their gates at VSS (1.0 to 1.5 Mohm over the corners) and a small series switch onto a 0.28 pF NMOS gate capacitor, a time constant of 0.3 to 0.4 us. Every well on H is H, so H cannot drain into a falling VDD through a junction.
+- Held supply H. H follows VDD through two PMOS of W = 0.42, L = 16 with their gates at VSS (1.0 to 1.5 Mohm over the corners) and a small series switch onto a 0.28 pF NMOS gate capacitor, a time constant of 0.3 to 0.55 us. Every well on H is H, so H cannot drain into a falling VDD through a junction.
 - Dip flag D. A PMOS (W = 2, L = 0.25) from H with its gate at VDD raises D to H once VDD is about 0.7 V (ff_hot) to 0.85 V (ss_cold) below H, against two long NMOS whose gates are VDD and which fade as VDD falls. D opens the switch in H's charging path, so H holds through the dip, and D has H's swing even with VDD at 0 V.
 - Release timer T. A weak PMOS (W = 0.42, L = 10, gate at VSS) charges T onto a 70 fF NMOS gate capacitor. D empties T through an NMOS, and so does a stack gated by EN and `ensb` while EN is high and `up` is low. T crosses its inverter's threshold about 45 ns after it is let go with VDD up at tt, and more slowly near `up`'s threshold, where the PMOS has little overdrive. With EN low neither path conducts and T stays charged, so EN_SEQ follows EN at once.
 

@@ -12,8 +12,8 @@ The detector was a level detector: a PMOS charges the node `up` against a long p
 
 The detector now keeps a copy of the supply and compares VDD against it (the block description "Supply detector"):
 
-- H follows VDD through about 1 Mohm onto 0.28 pF, a time constant of 0.3 to 0.4 us, so it keeps most of the old supply when VDD falls in a few hundred ns. Every well on H is H itself, so H cannot drain into a falling VDD through a junction.
-- The dip flag D is a PMOS from H with its gate at VDD against a long NMOS with its gate at VDD. It rises to H once VDD is about 0.7 to 0.85 V below H, and it opens the switch between H and its charging resistor, so H then holds through the dip.
+- H follows VDD through about 1 Mohm onto 0.28 pF, a time constant of 0.3 to 0.55 us, so it keeps most of the old supply when VDD falls in a few hundred ns. Every well on H is H itself, so H cannot drain into a falling VDD through a junction.
+- The dip flag D is a PMOS from H with its gate at VDD against two long NMOS with their gates at VDD. It rises to H once VDD is about 0.7 to 0.85 V below H, and it opens the switch between H and its charging resistor, so H then holds through the dip.
 - D empties the timer node T through an NMOS with H's swing on its gate, which works with VDD at 0 V. EN_SEQ is EN and `up` and T done, so it stays low on the way back until D has fallen and T has charged again, 15 to 55 ns after VDD is back from a dip with 50 ns edges. T is also emptied while EN is high and `up` is low, so on a slow ramp the release comes at least one timer period after `up`'s threshold.
 
 With the new detector every flop was reset at the release after each of the four dips at tt, ss_cold and ff_hot, and READY rose 1.107 to 1.150 us after the release (dip bench at each corner, schematic). The slower edges overlap: with edges of 50 ns to 5 us and dips to 0 V and 0.4 V, the enable stayed below 10% of VDD with VDD above 1 V for at least 42 ns at every corner, D rising in every case but the 0.4 V dip with 5 us edges at ss_cold, which `up` caught (detector alone, plain ngspice with the kit's combined models, 1 ns step limit).
