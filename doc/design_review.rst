@@ -225,7 +225,25 @@ on the transistor netlists in ``cells/``.
        runs).
      - ``make ripple`` (benches/ripple.sp with the AM and PM split of tools/spectrum.py) at
        the three locked corners, recorded in the datasheet; not in CI.
-   * - R-15 (review of the bias and power-up work)
+   * - R-14 (review of the bias and power-up work)
+     - EN tied high and the sequence run to READY, then VDD down to 0 V or 0.4 V with 50 ns
+       or 200 ns edges and 0.5 us at the bottom: the detector's node followed VDD through
+       its window, the flops kept their state, and READY was high again as soon as VDD
+       returned (7 flops set at the release after every dip at tt and ss_cold).
+     - serious
+     - The detector keeps a copy of the supply (H, 0.3 to 0.55 us) and raises a dip flag,
+       powered from H, once VDD falls about one PMOS threshold below it. The flag empties a
+       release timer, and EN_SEQ is EN and the level detector and the timer, so it stays low
+       on the way back until the timer has run. The level detector still handles slow
+       ramps and also empties the timer (the note on the fast dip).
+     - The project's row por_dip on the dip bench (benches/dip.sp: the detector with the
+       sequencer's transistor netlist, REF running, the four dips in turn with 20 mV of
+       1 MHz ripple) at every corner: no flop set at the release, READY 1.11 to 1.15 us
+       after it. The old detector gave 28, 28 and 21 flops on the same bench. Dips to 0.7 to
+       0.8 V with 50 ns edges are still missed at ss_cold and stand in signoff/pending (the
+       note on the detector's reach at ss_cold). por_release and ``make powerup`` for slow
+       ramps.
+   * - R-15
      - EN tied high with the host's bias source starting 1 us after EN, or not at all: the
        sequencer counted REF cycles only, so READY rose 1.14 us after EN with the tails at
        zero current.

@@ -1,6 +1,6 @@
 # Supply detector
 
-okavi_por sits between the EN pin and the sequencer's enable. EN_SEQ is the active-low asynchronous reset of all nine flops of the sequencer and gates its REF input, so the detector must hold EN_SEQ low on every return of the supply, whatever its edge rate, and otherwise pass EN within a few ns. It has 28 devices, all nfet_01v8 and pfet_01v8, two of them NMOS gate capacitors.
+okavi_por sits between the EN pin and the sequencer's enable. EN_SEQ is the active-low asynchronous reset of all eleven flops of the sequencer and gates its REF input, so the detector must hold EN_SEQ low on every return of the supply, whatever its edge rate, and otherwise pass EN within a few ns. It has 28 devices, all nfet_01v8 and pfet_01v8, two of them NMOS gate capacitors.
 
 ## Design
 
@@ -19,7 +19,7 @@ The extra gate area over the level detector alone is about 71 um2: the two gate 
 |---|---|---|
 | VDD, VSS | supply | the macro's supply |
 | EN | in | the EN pin, may be tied high |
-| EN_SEQ | out | the sequencer's enable: low resets all nine flops and holds its clock; about 30 fF of load |
+| EN_SEQ | out | the sequencer's enable: low resets all eleven flops and holds its clock; about 35 fF of load |
 
 ## Figures
 

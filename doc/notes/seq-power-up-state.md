@@ -14,4 +14,4 @@ EN is the only reset of the flops. The enables are sticky, and the counter runs 
 
 A supply detector (okavi_por) now sits between the EN pin and the sequencer and passes EN only once VDD has passed about one PMOS threshold. Below that it holds the sequencer's enable low, which resets every flop through its own RESET_B. The RTL is unchanged. With EN tied high, every flop was reset at the release and the sequence then ran normally at tt, ss_cold and ff_hot (`make powerup`, figures in the block description "Wake-up sequencer", section Power-up).
 
-One weakness remains. At ff_hot with EN tied high and the 1 us ramp, the enable rose at 0.70 V and fell again before its release at 0.95 V (`signoff sim signoff/okavi.toml powerup --corner ff_hot --samples 0 --at en_high=1`, extracted core). On the detector bench's 10 us ramp it stays below 10% of VDD from 0.59 V up to the release. Every flop was clear again 5 ns before the release, so the sequence was normal, but the glitch's length and its cause (most likely the detector node's coupling to the ramping supply) were not looked into.
+One weakness remained. At ff_hot with EN tied high and the 1 us ramp, the enable rose at 0.70 V and fell again before its release at 0.95 V. Every flop was clear again 5 ns before the release, so the sequence was normal. The detector that also resets on fast supply dips (the note "Supply detector missed fast supply dips") holds the enable low until its release timer has run, and with it the enable rose once, at the release, at every corner (`make powerup`).
