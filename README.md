@@ -106,7 +106,7 @@ Over the bias tolerance every transistor of the signal path stays saturated at 1
 
 Ripple on VDD reaches the output mainly as phase modulation from the LO driver, whose delay falls as VDD rises. With 20 mV peak at 1 MHz the ripple sidebands around the wanted tone are -47.1 dBc at tt, -38.3 dBc at ss_cold and -53.3 dBc at ff_hot, of which the AM part is -78.8 to -83.3 dBc (extracted core, `make ripple`, the note "Supply ripple reaches the sideband as LO phase modulation").
 
-A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 0.91 to 1.20 V over the corners, so EN may be tied high or driven from a host register, and no order between VDD, IBIAS and EN is needed. With EN tied high, READY rises about 1.15 us after the detector releases. READY tells the host that the sequence has run, not that VDD is in range, so with a supply that ramps more slowly than about 0.6 V/us the host should also wait for its own supply-good signal (`make powerup`, the note "Sequencer stuck with READY high after power-up with EN tied high").
+A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 1.01 to 1.25 V over the corners on a 10 us ramp, and again after every supply dip that it sees. It keeps a copy of the supply on a capacitor with a time constant of 0.3 to 0.55 us, raises a dip flag when VDD falls about one PMOS threshold below that copy, and releases the sequencer only after a timer has run once VDD is back. So a dip to 0 V or 0.4 V with 50 ns or 200 ns edges resets every flop, and the sequence runs again (READY 1.11 to 1.15 us after the release, the dip bench at every corner). Dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught and stand in signoff/pending (the note "Supply detector reach at ss_cold"). EN may be tied high or driven from a host register, and no order between VDD, IBIAS and EN is needed, because READY also waits for the tails to carry their current. With EN tied high, READY rises about 1.15 us after the detector releases. READY tells the host that the sequence has run and the output is valid, not that VDD is in range, so with a supply that ramps more slowly than about 0.6 V/us the host should also wait for its own supply-good signal (`make powerup`, the note "Sequencer stuck with READY high after power-up with EN tied high").
 
 ## CI time
 
@@ -135,7 +135,7 @@ The clean-clone CI run of the commit "README: CI time and open items" (`.ci/run`
 | okavi_fb | R1 loads with their power-down header, four R2 | (in the core's current) |
 | okavi_lodrv | gated LO input, two matched inverter chains, high-overlap output stage | 0.15 mA |
 | okavi_analog | the five leaves with estimated wire loads between them | |
-| okavi_por | supply detector that holds the sequencer's enable low until VDD has passed about 0.9 to 1.2 V | 3.5 uA with EN high, leakage with EN low |
+| okavi_por | supply detector that holds the sequencer's enable low until VDD has passed about 1.0 to 1.25 V and after every supply dip that falls about one PMOS threshold below the held supply (28 devices) | 3.5 uA with EN high, leakage with EN low |
 | okavi | okavi_analog, the supply detector, the sequencer's gate netlist and its output buffers | |
 | okavi (model/okavi.va) | Verilog-A model of the signal path: input network with both R2, one-pole loop, tail-limited converter with a cubic term, N main units, LO lag and quad as a tanh of the LO voltage, offset current | |
 
