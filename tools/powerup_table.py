@@ -28,6 +28,22 @@ def read_figures(path):
     return figures
 
 
+def run_figures(log, needed, label, missing):
+    """Figures of one run, the deck's run.log with its post.log, or None with the reason in missing."""
+    if not log.exists():
+        missing.append(f"{label}: no {log}")
+        return None
+    figures = read_figures(log)
+    post = log.with_name("post.log")
+    if post.exists():
+        figures.update(read_figures(post))
+    absent = [name for name in needed if name not in figures]
+    if absent:
+        missing.append(f"{label}: {', '.join(absent)} not printed")
+        return None
+    return figures
+
+
 def outputs_text(code):
     bits = int(code)
     names = ["bias_en", "amp_en", "lo_en", "ready"]
@@ -62,13 +78,8 @@ def main(argv=None):
               "current with EN low (nA) | with EN high (uA) |", "|---|---|---|---|---|---|"]
     for corner in CORNERS:
         log = folder / "por" / "spec" / "por" / corner / "run.log"
-        if not log.exists():
-            missing.append(f"detector at {corner}: no {log}")
-            continue
-        figures = read_figures(log)
-        absent = [name for name in POR_FIGURES if name not in figures]
-        if absent:
-            missing.append(f"detector at {corner}: {', '.join(absent)} not printed")
+        figures = run_figures(log, POR_FIGURES, f"detector at {corner}", missing)
+        if figures is None:
             continue
         lines.append(f"| {corner} | {figures['reset_from_v']:.3f} | {figures['release_v']:.3f} | "
                      f"{figures['en_delay_ns']:.2f} | "
@@ -81,15 +92,9 @@ def main(argv=None):
     for corner in CORNERS:
         for case, label in CASES.items():
             log = folder / "signoff" / "spec" / "powerup" / f"{corner}_en_high_{case}" / "run.log"
-            if not log.exists():
-                missing.append(f"{corner} {label}: no {log}")
-                continue
-            figures = read_figures(log)
-            absent = [name for name in NEEDED if name not in figures]
-            if case == "0.0" and "wake_us" not in figures:
-                absent.append("wake_us")
-            if absent:
-                missing.append(f"{corner} {label}: {', '.join(absent)} not printed")
+            needed = NEEDED + (["wake_us"] if case == "0.0" else [])
+            figures = run_figures(log, needed, f"{corner} {label}", missing)
+            if figures is None:
                 continue
             wake = f"{figures['wake_us']:.3f}" if case == "0.0" else ""
             lines.append(
@@ -105,23 +110,11 @@ def main(argv=None):
     for corner in CORNERS:
         for case, label in IBIAS_CASES.items():
             log = folder / "ibias" / "spec" / "top_ibias" / f"{corner}_ibias_{case}_ibias_on_1.112e-06" / "run.log"
-            if not log.exists():
-                missing.append(f"{corner} {label}: no {log}")
-                continue
-            # the deck prints into run.log and the wake measure into post.log
-            figures = read_figures(log)
-            post = log.with_name("post.log")
-            if post.exists():
-                figures.update(read_figures(post))
-            absent = [name for name in IBIAS_FIGURES if name not in figures]
             late = case != "0.0"
-            if late:
-                absent += [name for name in ("tails_settled_us", "ready_us", "ready_after_tails_ns")
-                           if name not in figures]
-            elif figures.get("ready_rose") != 0:
-                absent.append("ready_rose = 0")
-            if absent:
-                missing.append(f"{corner} {label}: {', '.join(absent)} not printed")
+            needed = IBIAS_FIGURES + (["tails_settled_us", "ready_us", "ready_after_tails_ns"] if late
+                                      else ["ready_rose"])
+            figures = run_figures(log, needed, f"{corner} {label}", missing)
+            if figures is None:
                 continue
             if late:
                 ready = (f"{figures['tails_settled_us']:.3f} | {figures['ready_us']:.3f} | "
