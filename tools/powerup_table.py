@@ -118,11 +118,11 @@ def main(argv=None):
                 continue
             if late:
                 ready = (f"{figures['tails_settled_us']:.3f} | {figures['ready_us']:.3f} | "
-                         f"{figures['ready_after_tails_ns']:.0f}")
+                         f"{figures['ready_after_tails_ns']:.0f} | {figures['settle_us']:.3f} | "
+                         f"{figures['gain_db']:.2f}")
             else:
-                ready = "never | never | "
-            lines.append(f"| {corner} | {label} | {ready} | {figures['settle_us']:.3f} | "
-                         f"{figures['gain_db']:.2f} | {figures['rf_peak_v']:.3f} |")
+                ready = f"never | never | | | no sideband ({figures['gain_db']:.0f})"
+            lines.append(f"| {corner} | {label} | {ready} | {figures['rf_peak_v']:.3f} |")
 
     states = folder / "states.log"
     if states.exists():

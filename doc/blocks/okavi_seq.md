@@ -116,16 +116,7 @@ EN is the only reset of the eleven flops. A host register that resets low holds 
 
 The full lead is 20 edges from bias_en, 12 from amp_en, 4 from lo_en and 6 from the first edge that sees the flag. The two flag cases give the same counts, and each is four times the nine-flop count except for the legal states, whose definition now includes the flag's synchroniser. So the tails flops add no new way to fail at power-up. A state that is not legal can still give a READY before the flag has been seen, for example one that starts with lo_en set, which is one more reason why the supply detector below must reset every flop.
 
-A rule on EN would be broken in ordinary use, so the macro has its own supply detector, okavi_por, between the EN pin and the sequencer. It passes EN as EN_SEQ once VDD has passed about one PMOS threshold, and holds EN_SEQ low below that, which resets every flop. The sequencer's EN port is driven by EN_SEQ.
-
-| device | size (W/L, um) | role |
-|---|---|---|
-| XPD | 2/1 PMOS, gate on EN's inverse | pulls the detector node up once VDD passes its threshold |
-| XNDA, XNDB | 0.42/8 NMOS each, in series, gates at VDD | long pull-down that holds the node low below the threshold |
-| XPH | 0.42/1 PMOS, gate on the NAND output | hysteresis once EN_SEQ is high |
-| NAND and inverter | logic sizes, PMOS at L = 0.35 | EN_SEQ = EN and the detector node |
-
-With EN low, XPD is off, so the detector draws only leakage in power-down, and EN rising reaches the sequencer within 2 ns. With EN high it draws 2.9 to 4.2 uA through the pull-down.
+A rule on EN would be broken in ordinary use, so the macro has its own supply detector, okavi_por, between the EN pin and the sequencer. It passes EN as EN_SEQ once VDD has passed about one PMOS threshold and its release timer has run, and holds EN_SEQ low below that and after every supply dip that it sees, which resets every flop. The sequencer's EN port is driven by EN_SEQ. The detector's design and its own benches (the 10 us ramp and the four fast dips) are in the block description "Supply detector".
 
 ### Figures
 
