@@ -133,6 +133,7 @@ if tf10 lt tend
 end
 
 * tail-on flag after AMP_EN, with the tail current it rose at, and its fall after the enables
+* A missing edge is a note, not an error, so that a bias that fails to start still gives start_ns.
 let tflag = vecmin(time + tend * ((v(tails_on) lt half) or (time lt tae)))
 if tflag lt tend
   let tails_on_ns = (tflag - tae) * 1e9
@@ -141,14 +142,14 @@ if tflag lt tend
   let tails_on_pct = 100 * iflag / itfin
   echo "tails_on_pct = $&tails_on_pct"
 else
-  echo "Error: TAILS_ON never rose"
+  echo "note: TAILS_ON never rose"
 end
 let tflag_off = vecmin(time + tend * ((v(tails_on) gt half) or (time lt tfe)))
 if tflag_off lt tend
   let tails_off_ns = (tflag_off - tfe) * 1e9
   echo "tails_off_ns = $&tails_off_ns"
 else
-  echo "Error: TAILS_ON stayed high after the enables fell"
+  echo "note: TAILS_ON stayed high after the enables fell"
 end
 
 * VSREF dips while NTAIL draws its charge from the IBIAS diode

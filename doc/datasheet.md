@@ -90,18 +90,31 @@ The wake-up plot comes from the top run of `make signoff` at tt (whole circuit w
 
 ## Power-up
 
-A supply detector holds the sequencer in reset until VDD has passed about one PMOS threshold (0.91 V at ff_hot, 1.05 V at tt and 1.20 V at ss_cold on a 10 us ramp), so EN may be tied high or driven from a host register, and no order between VDD, IBIAS and EN is needed. With EN tied high the sequence starts at the release and READY rises about 1.15 us later. With EN low through the ramp nothing starts, the macro draws under 0.5 uA once the ramp has ended, and the wake-up from EN is the normal 1.14 us. The RF pins stay within 5 mV of VDD during a 1 us ramp (run P).
+A supply detector holds the sequencer in reset until VDD has passed about one PMOS threshold and a short release timer has run (1.13 V at tt, 1.25 V at ss_cold and 1.01 V at ff_hot on a 10 us ramp), so EN may be tied high or driven from a host register. It also resets the sequencer after every supply dip that it sees. It keeps a copy of the supply that follows VDD with a time constant of 0.3 to 0.55 us, and when VDD falls about one PMOS threshold below that copy it holds the sequencer in reset until VDD is back and the timer has run again. No order between VDD, IBIAS and EN is needed, because READY also waits for the tail current. With EN tied high the sequence starts at the release and READY rises about 1.15 us later. With EN low through the ramp nothing starts, the macro draws under 1 uA once the ramp has ended, and the wake-up from EN is the normal 1.14 us. The RF pins stay within 5 mV of VDD during a 1 us ramp (run P).
 
 | corner | case | VDD at release (V) | READY (us from the start of the 1 us ramp) | READY after EN (us) | RF pins from VDD, whole run (V) |
 |---|---|---|---|---|---|
-| tt | EN low through the ramp | | 2.252 | 1.140 | 0.283 |
-| tt | EN tied high | 1.084 | 1.752 | | 0.283 |
-| ss_cold | EN low through the ramp | | 2.253 | 1.140 | 0.260 |
-| ss_cold | EN tied high | 1.224 | 1.903 | | 0.266 |
-| ff_hot | EN low through the ramp | | 2.252 | 1.140 | 0.290 |
-| ff_hot | EN tied high | 0.953 | 1.602 | | 0.281 |
+| tt | EN low through the ramp | | 2.252 | 1.140 | 0.281 |
+| tt | EN tied high | 1.395 | 1.902 | | 0.275 |
+| ss_cold | EN low through the ramp | | 2.253 | 1.140 | 0.263 |
+| ss_cold | EN tied high | 1.483 | 2.053 | | 0.263 |
+| ff_hot | EN low through the ramp | | 2.252 | 1.140 | 0.289 |
+| ff_hot | EN tied high | 1.311 | 1.802 | | 0.280 |
 
-READY tells the host that the sequence has run, not that VDD is in range. With EN tied high and a supply that rises more slowly than about 0.6 V/us (a ramp to 1.8 V longer than about 3 us), READY can come before VDD has reached 1.62 V, so a host that transmits on READY should also wait for its own supply-good signal. A supply dip that stays above the detector's threshold leaves the sequencer running, and a dip below it has not been simulated. At ff_hot with EN tied high the detector's output rose once at 0.70 V and fell again before its release at 0.95 V; every flop was clear again before the release and the sequence ran normally.
+The detector was run with these supply edges and dips, with EN tied high and the sequence at READY before each dip:
+
+| supply event | result | run |
+|---|---|---|
+| ramp from 0 V in 50 ns, 1 us or 10 us | every flop reset at the release, normal sequence | D, P, the detector bench in run P |
+| dip to 0 V or 0.4 V with 50 ns or 200 ns edges, 0.5 us at the bottom | every flop reset, READY again 1.11 to 1.15 us after the release, at every corner | D |
+| dip to 0 V or 0.4 V with edges from 50 ns to 5 us | reset at every corner | the detector alone in plain ngspice decks that are not kept, schematic |
+| dip to 0.7 to 0.8 V with 50 ns edges at ss_cold | not reset, the flops keep their state and READY stays high while the analog blocks recover | the detector alone, and the dip bench's deck with its first dip at 0.75 V, in plain ngspice, schematic |
+| dip whose bottom stays above about 0.9 V (1.1 V at ss_cold) | not reset, the logic keeps working | the detector alone in plain ngspice decks that are not kept, schematic |
+| 20 mV of ripple at 1 MHz | no reset, the enable stays above 0.998 VDD | D |
+
+READY tells the host that the sequence has run and the tails carry their current, not that VDD is in range. With EN tied high and a supply that rises more slowly than about 0.6 V/us (a ramp to 1.8 V longer than about 3 us), READY can come before VDD has reached 1.62 V, so a host that transmits on READY should also wait for its own supply-good signal.
+
+The IBIAS source may start late or be missing. With it starting 1 us after EN, READY came 1.54, 1.59 and 1.54 us after EN at tt, ss_cold and ff_hot, 0.20 to 0.28 us after the tail current had settled, and the gain was within 0.5 dB of its final value from READY on. With IBIAS missing, READY never rose and the RF pins stayed within 1 mV of VDD (run P). So a host may transmit on READY whatever the order in which it brings up VDD, IBIAS and EN.
 
 ## Electrical characteristics
 
@@ -114,7 +127,9 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | M | `make mismatch`, 2026-12-20, eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
 | T | `make gain-temperature`, 2026-12-20 | extracted |
 | N | `make noise`, 2026-12-20 | extracted |
-| P | `make powerup`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
+| P | `make powerup`, 2026-12-20, on the tree of the commit "Power-up table: no gain figure where READY never rose; sequencer document points to the detector's" | extracted |
+| D | the dip bench (benches/dip.sp) in run E: the detector and the sequencer's transistor netlist, the four dips in turn, 20 mV of ripple at 1 MHz | schematic (the detector and the sequencer's cells) |
+| B | `signoff sim signoff/okavi.toml bias --corner CORNER --samples 0`, and with `--at ibias=22e-6` at ss_cold, 2026-12-20, on the tree of the commit "IBIAS switch in the input diode's drain-to-gate link, tail ramp from the pin, tail-on flag for the sequencer; top bench with a late host bias source; wake measure that may report no READY" | schematic (the bias block alone) |
 | R | `make ripple`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
 | model | the model bench in run E, and `make linearity` | Verilog-A model, fitted at each corner from block runs on the extracted core |
 

@@ -47,4 +47,4 @@ VSREF is taken from the IBIAS diode, so it dips while NTAIL draws its charge thr
 
 The tails run at 25 times the diode current to within 3%. At L = 0.5 the narrow diode put them 17% high at ss_cold, which is why both moved to L = 0.8 (see the note on the tail mirror ratio).
 
-If the multiplier does not start, the detector has no reference current and AMPON stays high after EN falls, so the block does not reach power-down.
+If the multiplier does not start, the detector has no reference current and AMPON stays high after EN falls, so the block does not reach power-down. TAILS_ON then rises with the tails alone, because its reference current is missing as well, so the flag does not cover a failed start-up, which the bias_startup row and its planted fault do.

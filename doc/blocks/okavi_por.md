@@ -23,44 +23,19 @@ The extra gate area over the level detector alone is about 71 um2: the two gate 
 
 ## Figures
 
-Every figure below is from runs of `signoff sim signoff/okavi.toml BENCH --corner CORNER --samples 0` on the circuit of this description, 2026-12-20. The detector and the sequencer's cells are schematics in all of them; only the power-up runs hold the rest of the macro, with the extracted core of `make layout`.
+The detector bench (benches/por.sp) runs the detector with EN tied high while VDD rises over 10 us, with the sequencer's transistor netlist as load, and a second copy on a steady supply with EN raised from 50 ohm for the delay and the current. "Held low from" is the supply above which EN_SEQ stays below 10% of VDD up to the release. Figures from `make powerup` on the tree of the commit "Power-up table: no gain figure where READY never rose; sequencer document points to the detector's" (schematic, 2026-12-20):
 
-Por bench (10 us ramp with EN tied high, then EN raised on a steady supply):
+| corner | enable held low from (V) | released at (V) | EN to the sequencer (ns) | current with EN low (nA) | with EN high (uA) |
+|---|---|---|---|---|---|
+| tt | 0.617 | 1.126 | 1.09 | 0.018 | 3.54 |
+| ss_cold | 0.805 | 1.248 | 1.84 | 0.015 | 2.89 |
+| ff_hot | 0.453 | 1.011 | 0.77 | 0.072 | 4.23 |
 
-| figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| release_v (V) | 1.126 | 1.248 | 1.011 | at most 1.45 at ss_cold (por_release) |
-| reset_from_v (V) | 0.614 | 0.803 | 0.449 | |
-| en_delay_ns | 1.06 | 1.78 | 0.75 | a few ns |
-| powerdown_na | 0.018 | 0.015 | 0.072 | leakage only |
-| enabled_ua | 3.54 | 2.89 | 4.23 | |
+The release must stay at or under 1.45 V at ss_cold (por_release). It moved from 1.051, 1.198 and 0.913 V with the level detector alone, because the timer runs slowest near `up`'s threshold. The power-down current of the detector rose from 0.010, 0.008 and 0.032 nA.
 
-Dip bench (benches/dip.sp: EN tied high, REF running, the sequence run to READY, then dips to 0 V and 0.4 V with 50 ns and 200 ns edges, each 0.5 us at the bottom, in turn, with 20 mV of 1 MHz ripple throughout). Flops set is the number of the nine flops above 10% of VDD 0.2 ns after the detector's release; "after VDD back" is the release's time from the end of the rising edge.
+DIP_TABLE
 
-| dip | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| flops set, 0 V, 50 ns | 0 | 0 | 0 |
-| flops set, 0 V, 200 ns | 0 | 0 | 0 |
-| flops set, 0.4 V, 50 ns | 0 | 0 | 0 |
-| flops set, 0.4 V, 200 ns | 0 | 0 | 0 |
-| release after VDD back, 50 ns edges, 0 V and 0.4 V (ns) | 27.6, 26.4 | 52.7, 54.5 | 17.1, 15.2 |
-| release after VDD back, 200 ns edges, 0 V and 0.4 V (ns) | 3.5, -5.1 | 36.7, 32.8 | -18.5, -31.7 |
-| READY after the release (us) | 1.107 to 1.149 | 1.116 to 1.150 | 1.121 to 1.137 |
-| least EN_SEQ / VDD on the ripple | 0.998 | 0.998 | 0.998 |
-| CPU (s, rusage) | 376 | 369 | 333 |
-
-Power-up bench (benches/powerup.sp: the whole macro, VDD ramped over 1 us, `--at en_high=0,1`). Flops set is read 5 ns before the release, and READY after the ramp is from the ramp's end.
-
-| corner | case | VDD at release (V) | flops set at release | legal at release and 20 ns after the ramp | READY after the ramp (us) | READY after EN (us) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | EN low through the ramp | 1.800 | 0 of 9 | yes, yes | 1.252 | 1.140 | 427 |
-| tt | EN tied high | 1.395 | 0 of 9 | yes, yes | 0.902 | | 431 |
-| ss_cold | EN low through the ramp | 1.620 | 0 of 9 | yes, yes | 1.253 | 1.140 | 355 |
-| ss_cold | EN tied high | 1.483 | 0 of 9 | yes, yes | 1.053 | | 334 |
-| ff_hot | EN low through the ramp | 1.980 | 0 of 9 | yes, yes | 1.252 | 1.140 | 329 |
-| ff_hot | EN tied high | 1.311 | 0 of 9 | yes, yes | 0.802 | | 348 |
-
-With EN tied high the enable now rises once at every corner; the earlier detector's rise at 0.70 V and fall before its release at ff_hot is gone. On the 1 us ramp the release comes 0.26 to 0.36 V higher than before (1.084, 1.224 and 0.953 V), because the timer runs slowest near `up`'s threshold. With EN low, the supply 20 to 100 ns after the ramp is 0.82 to 0.90 uA against 0.36 to 0.41 uA before: H is still charging towards VDD through its resistance, a current that dies away with H's time constant.
+The macro's power-up runs (1 us ramps, EN low through the ramp and EN tied high) are in the block description "Wake-up sequencer". EN_SEQ rises once at every corner, at 1.395, 1.483 and 1.311 V on the 1 us ramp with EN tied high, 0.26 to 0.36 V higher than with the level detector alone, and every flop is reset at the release. The level detector alone let EN_SEQ rise at 0.70 V and fall again before its release at ff_hot.
 
 ## Known limits
 

@@ -120,38 +120,37 @@ A rule on EN would be broken in ordinary use, so the macro has its own supply de
 
 ### Figures
 
-The transistor-level figures in this section were taken with the nine-flop sequencer, before TAILS_ON was added, and have not been repeated.
-
-The detector bench (benches/por.sp) runs the detector alone with EN tied high, VDD rising over 10 us and the sequencer's transistor netlist as load. A second copy on a steady supply has EN raised from 50 ohm for the delay and the current. Figures from `make powerup`, schematic:
-
-| corner | enable held low from (V) | released at (V) | EN to the sequencer (ns) | current with EN low (nA) | with EN high (uA) |
-|---|---|---|---|---|---|
-| tt | 0.700 | 1.051 | 1.06 | 0.010 | 3.54 |
-| ss_cold | 0.856 | 1.198 | 1.78 | 0.008 | 2.89 |
-| ff_hot | 0.588 | 0.913 | 0.76 | 0.032 | 4.23 |
-
-"Held low from" is the supply above which EN_SEQ stays below 10% of VDD up to the release. Below it the detector node follows VDD, but no gate has a defined output there either. The release sits 0.42 V below the lowest supply at ss_cold.
-
 The power-up bench (benches/powerup.sp) runs the whole macro with the sequencer as kit cells at transistor level, so the flops power up as transistors. VDD ramps from 0 to the corner's supply in 1 us, which is what a load switch gives when it closes onto the radio's charged rail and the hardest case for the chokes. A regulator's soft start is slower, and the flops see that as the same rise. The host's baseband, LO, REF and IBIAS mirror are on the same rail and scale with it, and LO and REF run throughout. With EN low through the ramp, EN rises 112 ns after it. With EN tied high, EN follows VDD. "Flops set at release" is read 5 ns before EN_SEQ rises, and a legal state is one that the sequence passes through from reset.
 
-Figures from `make powerup` on the extracted core, on the tree of the commit "Supply detector release row on the por bench":
+Figures from `make powerup` on the extracted core, on the tree of the commit "Power-up table: no gain figure where READY never rose; sequencer document points to the detector's" (2026-12-20):
 
 | corner | case | VDD at release (V) | flops set at release | outputs high 20 ns after the ramp | legal | READY (us) | READY after EN (us) | supply peak in the ramp (mA) | 20 to 100 ns after the ramp (uA) | at the end (mA) | RF from VDD in the ramp (mV) | whole run (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | EN low through the ramp | 1.800 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.097 | 0.385 | 5.09 | 2.5 | 0.283 |
-| tt | EN tied high | 1.084 | 0 of 9 | bias_en | yes | 1.752 |  | 0.901 | 384 | 5.11 | 2.5 | 0.283 |
-| ss_cold | EN low through the ramp | 1.620 | 0 of 9 | none | yes | 2.253 | 1.140 | 0.082 | 0.363 | 4.65 | 4.1 | 0.260 |
-| ss_cold | EN tied high | 1.224 | 0 of 9 | bias_en | yes | 1.903 |  | 0.540 | 264 | 4.82 | 4.1 | 0.266 |
-| ff_hot | EN low through the ramp | 1.980 | 0 of 9 | none | yes | 2.252 | 1.140 | 0.112 | 0.411 | 5.27 | 2.3 | 0.290 |
-| ff_hot | EN tied high | 0.953 (first rise at 0.700) | 0 of 9 | bias_en, amp_en | yes | 1.602 |  | 1.266 | 760 | 5.28 | 2.3 | 0.281 |
+| tt | EN low through the ramp | 1.800 | 0 of 11 | none | yes | 2.252 | 1.140 | 0.098 | 0.84 | 5.09 | 2.5 | 0.281 |
+| tt | EN tied high | 1.395 | 0 of 11 | bias_en | yes | 1.902 |  | 0.972 | 385 | 5.11 | 2.5 | 0.275 |
+| ss_cold | EN low through the ramp | 1.620 | 0 of 11 | none | yes | 2.253 | 1.140 | 0.083 | 0.818 | 4.68 | 4.1 | 0.263 |
+| ss_cold | EN tied high | 1.483 | 0 of 11 | none | yes | 2.053 |  | 0.417 | 82.7 | 4.68 | 4.1 | 0.263 |
+| ff_hot | EN low through the ramp | 1.980 | 0 of 11 | none | yes | 2.252 | 1.140 | 0.113 | 0.898 | 5.27 | 2.3 | 0.289 |
+| ff_hot | EN tied high | 1.311 | 0 of 11 | bias_en | yes | 1.802 |  | 1.318 | 549 | 5.29 | 2.3 | 0.280 |
 
-In both cases every flop is reset when EN_SEQ rises for the last time, and the state 20 ns after the ramp is legal. With EN tied high, READY comes 1.12 to 1.15 us after the detector lets go, part way up the ramp, and the macro draws 0.3 to 0.8 mA at the end of the ramp because the bias is already on. The RF pins stay within 5 mV of VDD during the ramp, and their largest distance from VDD over the whole run is 0.26 to 0.29 V, as in the top bench, and is set when the LO is enabled.
+In both cases every flop is reset when EN_SEQ rises, and the state 20 ns after the ramp is legal. EN_SEQ rises once at every corner. With EN tied high, READY comes 1.12 to 1.15 us after the detector lets go, part way up the ramp, and the macro draws 0.1 to 0.6 mA just after the ramp because the bias is already on. With EN low the supply reads 0.8 to 0.9 uA in the 80 ns after the ramp, while the detector's held supply charges, and falls to leakage with its time constant. The RF pins stay within 5 mV of VDD during the ramp, and their largest distance from VDD over the whole run is 0.26 to 0.29 V, as in the top bench, and is set when the LO is enabled.
 
-At ff_hot with EN tied high, EN_SEQ rose once at 0.70 V and fell again before the release at 0.95 V. The flops were reset again before the release, so it did no harm here, but it means the 1 us ramp moves the detector node in the range where the 10 us ramp holds it low. The note on the power-up state has what is known of it.
+The same target runs the top bench with the host's IBIAS source starting 1 us after EN (its reference rising over 50 ns from 1.112 us, with EN at 112 ns) and with the source missing (`--at ibias_on=1.112e-6 --at ibias=20e-6,0`). "Tails settled" is the last time the tail gate line is more than 2% from its level before EN falls.
+
+| corner | case | tails settled after EN (us) | READY after EN (us) | READY after the tails (ns) | gain within 0.5 dB after EN (us) | gain (dB) | RF from VDD (V) |
+|---|---|---|---|---|---|---|---|
+| tt | IBIAS 1 us after EN | 1.290 | 1.540 | 250 | 1.540 | -6.10 | 0.272 |
+| tt | IBIAS absent | never | never |  | 1.980 | -219.56 | 0.000 |
+| ss_cold | IBIAS 1 us after EN | 1.308 | 1.590 | 282 | 1.570 | -6.96 | 0.275 |
+| ss_cold | IBIAS absent | never | never |  | 1.980 | -209.97 | 0.000 |
+| ff_hot | IBIAS 1 us after EN | 1.341 | 1.540 | 199 | 1.540 | -5.05 | 0.270 |
+| ff_hot | IBIAS absent | never | never |  | 1.980 | -207.78 | 0.001 |
+
+With the late source the sequencer held at its LO step until TAILS_ON had passed its synchroniser, and READY came 199 to 282 ns after the tails had settled, 0.40 to 0.45 us later than with IBIAS present. The gain was within 0.5 dB of its final value from READY on (the window that ends at READY is the first one with the LO running). With the source missing, amp_en rose and lo_en and READY did not, and the RF pins stayed within 1 mV of VDD.
 
 ### Integration
 
-EN may be tied high or driven from a host register, and no order between EN and VDD is needed. READY tells the host that the sequence has run, not that VDD is within 1.62 to 1.98 V. With EN tied high and a supply that rises more slowly than about 0.6 V/us (a ramp to 1.8 V longer than about 3 us), READY can come before VDD has reached 1.62 V, so a host that starts transmitting on READY should also wait for its own supply-good signal. A supply dip that does not go below the detector's threshold leaves the sequencer running, and we have not simulated a dip that does.
+EN may be tied high or driven from a host register, and no order between EN, IBIAS and VDD is needed. READY tells the host that the sequence has run and the tails carry their current, not that VDD is within 1.62 to 1.98 V. With EN tied high and a supply that rises more slowly than about 0.6 V/us (a ramp to 1.8 V longer than about 3 us), READY can come before VDD has reached 1.62 V, so a host that starts transmitting on READY should also wait for its own supply-good signal. A supply dip to 0 V or 0.4 V with edges from 50 ns to 5 us resets every flop, and the sequence runs again. A dip whose bottom stays above about 0.9 V (1.1 V at ss_cold) leaves the sequencer running, which is harmless because the logic still works there, and at ss_cold dips to 0.7 to 0.8 V with fast edges are not caught (the block description "Supply detector").
 
 ## Place and route
 
@@ -211,6 +210,6 @@ The whole of the script (flow, DRC and both timing sessions) took 155 s user and
 
 ### DRC coverage
 
-The flow's KLayout deck checks only the back-end and grid rules (its FEOL switch is off) and runs on four threads, and the project can't change either without copying the deck. Two further checks are not part of the bench and were run by hand on the final GDS, first of the nine-flop block and again of the eleven-flop one. A copy of the deck with FEOL on, on one thread, found nothing, so npc.2 next to the conb_1 tie cell did not occur here. Magic's full sky130A deck (`drc style drc(full)` on the flattened block) found nothing either, once clkdlybuf4s15_1 was kept out (see the note "Kit delay buffer breaks licon.8a").
+The flow's KLayout deck checks only the back-end and grid rules (its FEOL switch is off) and runs on four threads, and the project can't change either without copying the deck. Two further checks are not part of the bench and were run outside the bench on the final GDS, first of the nine-flop block and again of the eleven-flop one. A copy of the deck with FEOL on, on one thread, found nothing, so npc.2 next to the conb_1 tie cell did not occur here. Magic's full sky130A deck (`drc style drc(full)` on the flattened block) found nothing either, once clkdlybuf4s15_1 was kept out (see the note "Kit delay buffer breaks licon.8a").
 
 The flow's metal density fill does not reach the kit's metal layers. With USE_FILL = 1 the flow's KLayout technology file maps no fill purpose, so the 36 metal fill shapes (on met2, met3 and met4 in the DEF) landed on GDS layers 7/28, 9/28 and 11/28, which sky130 does not use, and the DRC neither saw nor counted them. USE_FILL is therefore 0, and the block's metal is filled by the level that places it. A run with USE_FILL = 0 (`bash flow/seq_flow.sh /tmp/flowtry`) gave the same slacks, no route violation and no DRC error, with the same 33 filler cells in the rows, in 74 s of user CPU.
