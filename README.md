@@ -24,65 +24,66 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 ## Results
 
-Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (`.ci/run` with HOME unset, 2026-12-20): okavi passed spec (31 of 31 items) and faults (4 of 4), and okavi_core passed drc, lvs, pex, spec and its layout fault. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice. The CI run of the commit "CI time: gain fault on the nominal gain row, bias-tolerance compression and detector release at their worst corners, no every-corner power-down stretch row", which changes only which runs the configuration asks for, ended SIGNOFF PASS for both configurations as well, with the same figures to the printed digits for all 114 that both runs made.
+Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS" (`.ci/run` with HOME unset and CI=true, 2026-12-20): okavi passed spec (32 of 32 items) and faults (4 of 4), and okavi_core passed drc, lvs, pex, spec and its layout fault, with 62 tests passed and no failure in the sequencer's testbench. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
 
 The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other blocks are transistor netlists with estimated wire loads between them. The sequencer is routed by the stock OpenROAD flow. Each row below has up to three sets of figures:
 
-- Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20. okavi_analog carries only the wiring between blocks, so these runs leave out the core's own wiring (about 140 fF on each gate line and 230 fF on S in the extraction).
+- Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20, on the tree before the supply-dip, tail-flag and IBIAS-switch work. okavi_analog carries only the wiring between blocks, so these runs leave out the core's own wiring (about 140 fF on each gate line and 230 fF on S in the extraction). That work changed no device of the signal path. The bias, detector and dip benches hold no core, so their schematic figures are those of the CI run, and the powerdown and top figures of that column are the earlier tree's.
 - Extracted: the extracted core, from `make signoff` (`signoff run` of signoff/okavi.toml and signoff/okavi_core.toml) in the CI run above. The sequencer's slacks and violations are those of its routed layout with extracted parasitics, from the seq_flow bench of the same run.
 - Model: the Verilog-A model (model/okavi.va) with its parameters fitted by the model bench at each corner from block runs on the extracted core, in the same run. The model's IM3 at -26 dBm is its im3_m26_dbc.
 
-Every run named here was made on the tree of the commit "Supply detector release row on the por bench" or a later one with the same circuit: the 100 ohm degeneration and W = 60 quad of the bias tolerance work, R1 at 535 ohm, the switched IBIAS input, the longer R1 header and the supply detector.
+The circuit is that of the bias tolerance work (100 ohm degeneration, W = 60 quad, R1 at 535 ohm, the longer R1 header), with the IBIAS switch in the input diode's drain-to-gate link, the tail-on flag, the eleven-flop sequencer and the supply detector that resets on dips. The mismatch draws follow the order of the devices in the netlist, so the samples of this run differ from those of the earlier tree (gain -6.16 to -6.06 dB against -6.26 to -6.00 dB at tt), while the nominal figures of the signal path moved by no more than 0.05 dB (op1db at ss_cold), 0.4 mV of saturation margin and 0.3 degrees of phase margin.
 
 Mismatch samples are taken at tt in these runs, so the im3 and gain rows show the range of the eight tt samples at tt and the nominal figure at the other corners. `make mismatch` adds samples at the extreme corners (below).
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | model tt | model ss_cold | model ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| im3 (dBc) | at most -40 | -82.3 to -80.4 | -83.2 | -78.9 | -81.5 to -79.8 | -80.9 | -78.9 | -83.7 | -84.7 | -80.6 | twotone |
-| op1db (dBm) | at least -14 | -8.79 | -8.33 | -9.47 | -8.80 | -8.47 | -9.47 | | | | compression |
-| gain (dB) | -7.5 to -4.5 | -6.17 to -6.00 | -6.96 | -5.05 | -6.26 to -6.00 | -6.96 | -5.05 | -6.11 | -6.97 | -5.06 | gain |
+| im3 (dBc) | at most -40 | -82.3 to -80.4 | -83.2 | -78.9 | -81.4 to -79.5 | -81.0 | -78.9 | -83.6 | -84.8 | -80.7 | twotone |
+| op1db (dBm) | at least -14 | -8.79 | -8.33 | -9.47 | -8.80 | -8.42 | -9.47 | | | | compression |
+| gain (dB) | -7.5 to -4.5 | -6.17 to -6.00 | -6.96 | -5.05 | -6.16 to -6.06 | -6.96 | -5.05 | -6.11 | -6.97 | -5.06 | gain |
 | wake (us) | at most 2.0 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | | | | top |
-| powerdown_current (uA, VDD and the IBIAS source) | at most 2.0, ff_hot | | | 0.0075 | | | 0.0074 | | | | powerdown |
-| active_power (mW) | at most 12, tt | 9.20 | (8.03) | (10.43) | 9.18 | (7.98) | (10.43) | | | | gain |
-| loop_phase_margin (deg) | at least 55 | 70.6 | 66.2 | 74.2 | 72.5 | 68.5 | 75.7 | | | | loop |
+| powerdown_current (uA, VDD and the IBIAS source) | at most 2.0, ff_hot | | | 0.0075 | | | 0.0081 | | | | powerdown |
+| active_power (mW) | at most 12, tt | 9.20 | (8.03) | (10.43) | 9.19 | (8.04) | (10.45) | | | | gain |
+| loop_phase_margin (deg) | at least 55 | 70.6 | 66.2 | 74.2 | 72.4 | 68.4 | 75.7 | | | | loop |
 | function_tt (dB) | -7.5 to -4.5, tt | -6.10 | | | -6.10 | | | | | | top |
 | function (dB) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.96 | -5.05 | | | | top |
-| cmfb_phase_margin (deg) | at least 55 | 73.0 | 73.4 | 70.3 | 71.7 | 72.1 | 68.9 | | | | loop |
-| bias_startup (ns) | at most 400 | 144 | 158 | 131 | 143 | 158 | 131 | | | | bias |
+| cmfb_phase_margin (deg) | at least 55 | 73.0 | 73.4 | 70.3 | 71.9 | 72.4 | 69.1 | | | | loop |
+| bias_startup (ns) | at most 400 | 145 | 159 | 132 | 145 | 159 | 132 | | | | bias |
 | model_gain (dB, model against its own transistor run) | at most 0.3 | | | | | | | 0.009 | 0.011 | 0.008 | model |
 | logic_bench (failures) | 0 | 0 | | | 0 | | | | | | seq_bench |
 | logic_reset (unknown outputs) | 0 | 0 | | | 0 | | | | | | seq_bench |
-| logic_setup, logic_hold (ns), logic_routing | slack at least 0, no violation | | | | 1.355, 0.161, 0 (routed) | | | | | | seq_flow |
-| lo_feedthrough (dBm, stretch, worst of 30 samples) | at most -45 | -32.2 | | | -30.9 | | | | | | lo_leak |
-| im3_model_m20 (dBc, stretch) | at most -40 | | | | | | | -71.8 | -73.8 | -69.1 | model |
+| logic_setup, logic_hold (ns), logic_routing | slack at least 0, no violation | | | | 1.230, 0.153, 0 (routed) | | | | | | seq_flow |
+| lo_feedthrough (dBm, stretch, worst of 30 samples) | at most -45 | -32.2 | | | -33.2 | | | | | | lo_leak |
+| im3_model_m20 (dBc, stretch) | at most -40 | | | | | | | -71.8 | -74.0 | -69.1 | model |
 
 The project adds rows of its own, for the nominal extreme corners and for cases from the design review, and the drawn core's configuration has the one locked row im3_extracted:
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | model tt | model ss_cold | model ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.96 | -5.05 | | | | gain |
-| im3_every_corner (dBc, nominal) | at most -40 | -81.5 | -83.2 | -78.9 | -80.5 | -80.9 | -78.9 | | | | twotone |
-| saturation (mV, least Vds - Vdsat) | at least 0 | 79.1 | 47.9 | 105.3 | 76.1 | 45.8 | 101.5 | | | | twotone |
+| im3_every_corner (dBc, nominal) | at most -40 | -81.5 | -83.2 | -78.9 | -80.5 | -81.0 | -78.9 | | | | twotone |
+| saturation (mV, least Vds - Vdsat) | at least 0 | 79.1 | 47.9 | 105.3 | 76.2 | 46.2 | 101.6 | | | | twotone |
 | s_follows_vsref (mV, S - VSREF) | -10 to 10 | 0.10 | -0.32 | 0.59 | 0.10 | -0.31 | 0.60 | | | | gain |
-| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.289 | 0.270 | 0.294 | 0.283 | 0.269 | 0.290 | | | | top |
+| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.289 | 0.270 | 0.294 | 0.283 | 0.270 | 0.289 | | | | top |
 | quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.69 | 0.67 | 0.66 | 0.66 | 0.65 | 0.65 | | | | top |
 | lo_crossing (V above VDD - 0.35 V) | at least 0 | 0.162 | 0.215 | 0.077 | 0.162 | 0.215 | 0.077 | | | | lodrv |
-| im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -80.5 | -80.9 | -78.9 | | | | twotone |
+| im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -80.5 | -81.0 | -78.9 | | | | twotone |
 | gain_hot_rhigh (dB, ss_cold process and resistors at 85 C) | -7.5 to -4.5 | | -7.459 | | | -7.468 | | | | | gain |
-| saturation_low_supply_hot (mV, 1.62 V and 85 C, IBIAS 20 uA / 22 uA) | at least 0 | | 66.3 / 29.0 | 71.3 / 43.6 | | 68.3 / 30.5 | 69.6 / 42.0 | | | | twotone |
-| op1db_low_bias (dBm, IBIAS 18 uA) | at least -14 | (-9.77) | (-9.16) | -10.35 | (-9.79) | (-9.36) | -10.36 | | | | compression |
-| powerdown_current_sleeping_filter (uA, baseband pins at 0 V) | at most 2.0, ff_hot | | | 0.0076 | | | 0.0076 | | | | powerdown |
-| por_release (V, supply detector on a 10 us ramp) | at most 1.45 | | 1.198 | | | 1.198 | | | | | por |
+| saturation_low_supply_hot (mV, 1.62 V and 85 C, IBIAS 20 uA / 22 uA) | at least 0 | | 66.3 / 29.0 | 71.3 / 43.6 | | 67.3 / 29.4 | 69.2 / 41.5 | | | | twotone |
+| op1db_low_bias (dBm, IBIAS 18 uA) | at least -14 | (-9.77) | (-9.16) | -10.35 | (-9.79) | (-9.36) | -10.35 | | | | compression |
+| powerdown_current_sleeping_filter (uA, baseband pins at 0 V) | at most 2.0, ff_hot | | | 0.0076 | | | 0.0082 | | | | powerdown |
+| por_release (V, supply detector on a 10 us ramp) | at most 1.45 | | 1.248 | | | 1.248 | | | | | por |
+| por_dip (sequencer flops set at the release after four supply dips) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | | | | dip |
 | model_gain_window (dB) | -7.5 to -4.5 | | | | | | | -6.11 | -6.97 | -5.06 | model |
 | logic_drc (KLayout errors in the sequencer's GDS) | 0 | | | | 0 (routed) | | | | | | seq_flow |
 
-Figures in parentheses are printed for information at corners where the row is not judged. op1db_low_bias is judged at ff_hot, where the 1 dB point is lowest, and por_release at ss_cold, where the detector's threshold is highest; the other corners' figures come from `make schematic` and from the first CI run above. The supply detector's bench holds no core, so its figure is the same in both columns.
+Figures in parentheses are printed for information at corners where the row is not judged. op1db_low_bias is judged at ff_hot, where the 1 dB point is lowest, and por_release at ss_cold, where the detector's threshold is highest; the other corners' figures of op1db_low_bias come from `make schematic` and from the first CI run of the bias tolerance work. The supply detector's benches hold no core, so their figures are the same in both columns. por_dip runs the detector and the sequencer's transistor netlist through dips to 0 V and 0.4 V with 50 ns and 200 ns edges, each 0.5 us at the bottom, and READY came again 1.11 to 1.15 us after each release.
 
 The okavi_core configuration lists the drawn core alone. Its two-tone deck (benches/core_twotone.sp) brings in the undrawn blocks as their schematics, which the okavi configuration signs off, so signoff judges im3_extracted on the extracted core and notes the other blocks' devices as kit devices in no layout.
 
 gain_hot_rhigh and saturation_low_supply_hot keep two crossing cases in CI (`at` in the configuration), with the slow or fast corner's process and resistors at another supply and temperature, and the second at the nominal bias current and 10% above it. The saturation row is the least Vds - Vdsat over the two-tone run of the converter pairs, their tails, the conducting quad switch, the replica switches and amplifier A's output cascodes. The tails set it at the locked corners, and the converter pairs at ss, 1.62 V, 85 C with 22 uA. The drawn core has 100 devices after extraction (82 transistor fingers and 18 resistors, against 51 devices in the schematic), covers 9323 um2 and adds 914 fF of wiring capacitance (`signoff run signoff/okavi_core.toml` in the CI run above). Its floorplan is described in doc/blocks/.
 
-Over mismatch at every locked corner (extracted core, `make mismatch` on 2026-12-20, eight samples for gain, twotone and loop and 30 for lo_leak):
+Over mismatch at every locked corner (extracted core, `make mismatch` on 2026-12-20 on the tree before the supply-dip, tail-flag and IBIAS-switch work, with that tree's draws; eight samples for gain, twotone and loop and 30 for lo_leak):
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -110,7 +111,7 @@ A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 
 
 ## CI time
 
-The clean-clone CI run of the commit "README: CI time and open items" (`.ci/run` with HOME unset, 2026-12-20), after which only documents and the wording of signoff/pending changed, ended SIGNOFF PASS for both configurations, with 60 tests passed and no failure in the sequencer's testbench. It took 18.9 minutes of wall time on eight cores and 103.8 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 86.9 minutes of analysis time over 85 runs, the longest the top bench at ff_hot with 5.4 minutes (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The run of the commit "CI time: gain fault on the nominal gain row, bias-tolerance compression and detector release at their worst corners, no every-corner power-down stretch row" on the same host half an hour earlier asked for the same 85 runs and printed 105.3 analysis-minutes and 124.6 CPU-minutes, so this host moves the figure by about a fifth from run to run. The tree before this work printed 89.5 and 107.4 there the same day, about twice its own record. The aim of 100 CPU-minutes is therefore not held with margin, and signoff/pending says so. The note "CI time of the okavi configuration" has the run-by-run figures.
+The clean-clone CI run named under Results (`.ci/run` with HOME unset and CI=true, nothing else running on the eight-core host) took 23.0 minutes of wall time and 129.4 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 111.6 minutes of analysis time over 88 runs (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The dip bench added by this work is 25.2 of them, and its ss_cold run (8.8 minutes) is the longest run. The host was the slow kind seen before: its two-tone runs took 142 to 166 s against 61 to 71 s on the host of the earlier records, where the tree before this work took 53 CPU-minutes. The aim of 100 CPU-minutes is therefore missed on this host, and signoff/pending says so with these figures. A two-core host as slow as this one would need about 65 minutes for the parallel part, inside CI's 120 minutes. The note "CI time of the okavi configuration" has the run-by-run figures.
 
 ## Ports
 
@@ -153,7 +154,7 @@ Run the tests (measurement code and the sequencer's testbench):
 
     make test
 
-`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate), `make ripple` (the sidebands of 20 mV of supply ripple at 1 MHz, split into AM and PM), `make powerup` (the supply detector alone, the macro powering up with EN low and with EN tied high, and every power-up state of the sequencer's flops on the RTL) and `make gain-temperature` (gain at -40, 27 and 85 C at each corner). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
+`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate), `make ripple` (the sidebands of 20 mV of supply ripple at 1 MHz, split into AM and PM), `make powerup` (the supply detector alone, the macro powering up with EN low and with EN tied high, the top bench with the host's IBIAS source starting 1 us after EN and missing, and every power-up state of the sequencer's flops on the RTL) and `make gain-temperature` (gain at -40, 27 and 85 C at each corner). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
 
 | folder | contents |
 |---|---|
@@ -170,4 +171,4 @@ Run the tests (measurement code and the sequencer's testbench):
 
 ## Open items
 
-signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -30.9 dBm at tt), because amplifier A's offset and the replica's own offset reach the quad untrimmed, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The gain at the crossings where the resistor corner meets the opposite temperature is inside its window by 0.003 dB on the schematic, which leaves no room for mismatch there (the note "Gain window filled by the resistor spread at the crossings"). The supply detector (okavi_por) is a schematic like the other undrawn blocks. The CI time is not held under its aim of 100 CPU-minutes with margin on this host (above).
+signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -33.2 dBm at tt in the CI run, -30.9 dBm with the earlier tree's draws), because amplifier A's offset and the replica's own offset reach the quad untrimmed, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The gain at the crossings where the resistor corner meets the opposite temperature is inside its window by 0.003 dB on the schematic, which leaves no room for mismatch there (the note "Gain window filled by the resistor spread at the crossings"). Supply dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught by the supply detector (the note "Supply detector reach at ss_cold"). The supply detector (okavi_por) is a schematic like the other undrawn blocks. The CI time misses its aim of 100 CPU-minutes on this host (above).

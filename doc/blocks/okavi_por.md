@@ -33,7 +33,21 @@ The detector bench (benches/por.sp) runs the detector with EN tied high while VD
 
 The release must stay at or under 1.45 V at ss_cold (por_release). It moved from 1.051, 1.198 and 0.913 V with the level detector alone, because the timer runs slowest near `up`'s threshold. The power-down current of the detector rose from 0.010, 0.008 and 0.032 nA.
 
-DIP_TABLE
+The dip bench (benches/dip.sp) holds the detector and the sequencer's transistor netlist with EN tied to VDD, REF running and the tail flag tied high. VDD comes up in 50 ns, the sequence runs to READY, and then four dips follow in turn: to 0 V and 0.4 V, each with 50 ns and 200 ns edges and 0.5 us at the bottom, with 20 mV of 1 MHz ripple throughout. "Flops set" counts the eleven flops above 10% of VDD 0.2 ns after the detector's release, and the row por_dip holds their sum at 0 at every corner. "Release after VDD back" is taken from the end of the rising edge, so a negative figure is a release during the edge. Figures from the clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS" (schematic detector and sequencer cells, 2026-12-20):
+
+| dip | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| flops set, 0 V with 50 ns edges | 0 | 0 | 0 |
+| flops set, 0 V with 200 ns edges | 0 | 0 | 0 |
+| flops set, 0.4 V with 50 ns edges | 0 | 0 | 0 |
+| flops set, 0.4 V with 200 ns edges | 0 | 0 | 0 |
+| release after VDD back, 50 ns edges, 0 V and 0.4 V (ns) | 27.7, 26.5 | 52.8, 54.6 | 17.2, 15.2 |
+| release after VDD back, 200 ns edges, 0 V and 0.4 V (ns) | 3.6, -5.1 | 36.8, 32.9 | -18.4, -31.6 |
+| READY after the release (us) | 1.107 to 1.149 | 1.116 to 1.150 | 1.121 to 1.137 |
+| least EN_SEQ / VDD on the ripple | 0.998 | 0.998 | 0.998 |
+| analysis time (s) | 505 | 531 | 478 |
+
+The level detector alone gave 28, 28 and 21 flops set on the same bench with the nine-flop sequencer (the note "Supply detector missed fast supply dips").
 
 The macro's power-up runs (1 us ramps, EN low through the ramp and EN tied high) are in the block description "Wake-up sequencer". EN_SEQ rises once at every corner, at 1.395, 1.483 and 1.311 V on the 1 us ramp with EN tied high, 0.26 to 0.36 V higher than with the level detector alone, and every flop is reset at the release. The level detector alone let EN_SEQ rise at 0.70 V and fall again before its release at ff_hot.
 

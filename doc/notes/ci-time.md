@@ -97,3 +97,9 @@ The CI run of the commit "CI time: gain fault on the nominal gain row, bias-tole
 The CI run of the commit "README: CI time and open items", with the same 85 runs, printed 86.9 minutes of analysis time and 103.8 CPU-minutes of user time, in 18.9 minutes of wall time, half an hour later on the same idle host. The host therefore moves the figure by about a fifth from one run to the next, and the aim of 100 minutes is met by tools/cputime.py's total in the last run but not with margin. The earlier tree, at 89.5 and 107.4 on this host, already sat at the aim.
 
 Against that tree the work costs about 16 minutes of analysis time, most of it the two two-tone runs at 22 uA (about 320 s), the compression run at 18 uA (about 150 s), the power-down run with grounded pins (about 100 s) and slower top runs (365 s a run against 275 s in the two CI runs, of which run-to-run spread on the busy host is most: alone at tt the top bench took 216 s against 198 s for the earlier tree). A two-core host as slow as this one would need about 124.6 / 2, or 63 minutes, for the parallel part, plus a few minutes of flow, DRC and tests, which is inside 120 minutes. signoff/pending lists the thin margin.
+
+## With the supply dips and the tail flag
+
+This work adds the dip bench at three corners (the detector with the sequencer's transistor netlist, 10.2 us at a 200 ps step limit, the note "Dip bench over its CPU aim") and two flops to the sequencer's netlist in the powerdown and dip runs. The clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS" (`.ci/run` with HOME unset and CI=true, 2026-12-20, nothing else running on the eight-core host) ended SIGNOFF PASS for both configurations and printed 111.6 minutes of ngspice analysis time over 88 runs and 129.4 CPU-minutes of user time (`times`), in 23.0 minutes of wall time. The dip runs took 25.2 of the analysis-minutes, and the ss_cold dip run (531 s) was the longest run.
+
+The host was the slow one again. The two-tone runs took 142 to 166 s each, against 61 to 71 s in the record of the model and flow work, and the tree of the commit "README: which run the CI time figures come from", which printed 53 CPU-minutes on an idle machine elsewhere, printed 103.8 to 124.6 on this kind of host. So this run misses the aim of 100 CPU-minutes here, and on a host of the faster kind it would come to roughly 60. A two-core host as slow as this one would need about 129 / 2, or 65 minutes, for the parallel part, plus the flow, DRC and tests, inside the 120 minutes that CI has. signoff/pending keeps ci_time with these figures.

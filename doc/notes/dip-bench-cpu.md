@@ -11,3 +11,5 @@ The sequencer's transistor netlist needs a step limit of 200 ps or less, so a ru
 ## What would bring it down
 
 Leaving out READY after the release would need each dip to start from READY some other way, either from initial conditions, which is not a run of the sequence, or from a sequence of its own, which costs the same. Two of the four dips would halve it but drop cases that the design review asks for. The bench is therefore left at about 6 CPU-minutes per corner, which adds about 18 CPU-minutes at the three locked corners to a run of the okavi configuration.
+
+With the eleven-flop sequencer and its tail flag, the clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS" printed 505, 531 and 478 s of analysis time for the three dip runs (tools/cputime.py), 25 of the run's 111.6 analysis-minutes, and the ss_cold dip run was the longest run of the CI.
