@@ -86,7 +86,7 @@ The loop settles while the quad gates are still held high, so the output is vali
 
 ![Wake-up at tt](datasheet/wakeup.png)
 
-The wake-up plot comes from the top run of `make signoff` at tt (whole circuit with the sequencer under co-simulation, extracted core, 2026-12-20).
+The wake-up plot comes from the top run of `make signoff` at tt in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (whole circuit with the sequencer under co-simulation, extracted core, 2026-12-20), on the tree before the tail flag and the new supply detector. With IBIAS present they do not move the wake-up, which is 1.14 us at every corner in run E as well.
 
 ## Power-up
 
@@ -122,9 +122,9 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 
 | run | what was run | core |
 |---|---|---|
-| S | `make schematic`, every bench with `signoff sim --schematic`, 2026-12-20 | schematic, without the core's own wiring |
-| E | `make signoff` in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures", 2026-12-20, eight mismatch samples at tt for IM3 and gain, 30 for LO feedthrough | extracted |
-| M | `make mismatch`, 2026-12-20, eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
+| S | `make schematic`, every bench with `signoff sim --schematic`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | schematic, without the core's own wiring |
+| E | `make signoff` in the clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS", 2026-12-20, eight mismatch samples at tt for IM3 and gain, 30 for LO feedthrough | extracted |
+| M | `make mismatch`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench", eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
 | T | `make gain-temperature`, 2026-12-20 | extracted |
 | N | `make noise`, 2026-12-20 | extracted |
 | P | `make powerup`, 2026-12-20, on the tree of the commit "Power-up table: no gain figure where READY never rose; sequencer document points to the detector's" | extracted |
@@ -133,48 +133,48 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | R | `make ripple`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
 | model | the model bench in run E, and `make linearity` | Verilog-A model, fitted at each corner from block runs on the extracted core |
 
-Every run was made on the tree of the commit "Supply detector release row on the por bench" or a later one with the same circuit, which has the 100 ohm degeneration and W = 60 quad of the bias tolerance work, R1 at 535 ohm, the switched IBIAS input and the supply detector.
+The signal path is that of the bias tolerance work in every run: the 100 ohm degeneration and W = 60 quad, R1 at 535 ohm and the longer R1 header. Runs E, P, D and B also have the IBIAS switch in the input diode's drain-to-gate link, the tail-on flag, the eleven-flop sequencer and the supply detector that resets on dips. The other runs were made on the tree of the commit "Supply detector release row on the por bench", before that work, which changed no device of the signal path. Mismatch draws follow the order of the devices in the netlist, so the samples of run E differ from those of runs S and M.
 
 | parameter | limit | corner | schematic (S) | extracted (E) | extracted, mismatch (M) | model |
 |---|---|---|---|---|---|---|
-| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.17 to -6.00 | -6.10; -6.26 to -6.00 | -6.26 to -6.00 | -6.11 |
+| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.17 to -6.00 | -6.10; -6.16 to -6.06 | -6.26 to -6.00 | -6.11 |
 | | | ss_cold | -6.96 | -6.96 | -7.13 to -6.85 | -6.97 |
 | | | ff_hot | -5.05 | -5.05 | -5.19 to -4.95 | -5.06 |
-| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -81.5; -82.3 to -80.4 | -80.5; -81.5 to -79.8 | -81.5 to -79.8 | -83.7 |
-| | | ss_cold | -83.2 | -80.9 | -81.9 to -80.1 | -84.7 |
-| | | ff_hot | -78.9 | -78.9 | -79.7 to -78.2 | -80.6 |
+| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -81.5; -82.3 to -80.4 | -80.5; -81.4 to -79.5 | -81.5 to -79.8 | -83.6 |
+| | | ss_cold | -83.2 | -81.0 | -81.9 to -80.1 | -84.8 |
+| | | ff_hot | -78.9 | -78.9 | -79.7 to -78.2 | -80.7 |
 | output 1 dB compression (dBm), single tone | at least -14 | tt | -8.79 | -8.80 | | |
-| | | ss_cold | -8.33 | -8.47 | | |
+| | | ss_cold | -8.33 | -8.42 | | |
 | | | ff_hot | -9.47 | -9.47 | | |
 | the same with IBIAS at 18 uA (dBm) | at least -14 | tt | -9.77 | -9.79 | | |
 | | | ss_cold | -9.16 | -9.36 | | |
-| | | ff_hot | -10.35 | -10.36 | | |
+| | | ff_hot | -10.35 | -10.35 | | |
 | enable to output within 0.5 dB (us) | at most 2.0 | every corner | 1.14 | 1.14 | | |
 | gain after READY, whole circuit (dB) | -7.5 to -4.5 | tt | -6.10 | -6.10 | | |
 | | | ss_cold | -6.96 | -6.96 | | |
 | | | ff_hot | -5.05 | -5.05 | | |
-| power-down current of VDD and the IBIAS source (uA), baseband pins at VDD/2 | at most 2.0 at ff_hot | ff_hot | 0.0075 | 0.0074 | | |
-| the same with the baseband pins at 0 V (uA) | at most 2.0 at ff_hot | ff_hot | 0.0076 | 0.0076 | | |
-| active power (mW), LO running, -26 dBm tone | at most 12 at tt | tt | 9.20 | 9.18 | | |
-| | | ss_cold | 8.03 | 7.98 | | |
-| | | ff_hot | 10.43 | 10.43 | | |
-| replica loop phase margin (deg) | at least 55 | tt | 70.6 | 72.5 | 71.6 to 73.4 | |
-| | | ss_cold | 66.2 | 68.5 | 67.0 to 69.9 | |
+| power-down current of VDD and the IBIAS source (uA), baseband pins at VDD/2 | at most 2.0 at ff_hot | ff_hot | 0.0075 | 0.0081 | | |
+| the same with the baseband pins at 0 V (uA) | at most 2.0 at ff_hot | ff_hot | 0.0076 | 0.0082 | | |
+| active power (mW), LO running, -26 dBm tone | at most 12 at tt | tt | 9.20 | 9.19 | | |
+| | | ss_cold | 8.03 | 8.04 | | |
+| | | ff_hot | 10.43 | 10.45 | | |
+| replica loop phase margin (deg) | at least 55 | tt | 70.6 | 72.4 | 71.6 to 73.4 | |
+| | | ss_cold | 66.2 | 68.4 | 67.0 to 69.9 | |
 | | | ff_hot | 74.2 | 75.7 | 75.0 to 76.4 | |
-| common-mode loop phase margin (deg) | at least 55 | tt | 73.0 | 71.7 | 70.3 to 72.7 | |
-| | | ss_cold | 73.4 | 72.1 | 69.4 to 74.3 | |
-| | | ff_hot | 70.3 | 68.9 | 67.9 to 69.6 | |
-| bias start-up (ns) | at most 400 | tt | 144 | 143 | | |
-| | | ss_cold | 158 | 158 | | |
-| | | ff_hot | 131 | 131 | | |
+| common-mode loop phase margin (deg) | at least 55 | tt | 73.0 | 71.9 | 70.3 to 72.7 | |
+| | | ss_cold | 73.4 | 72.4 | 69.4 to 74.3 | |
+| | | ff_hot | 70.3 | 69.1 | 67.9 to 69.6 | |
+| bias start-up (ns) | at most 400 | tt | 144 | 145 | | |
+| | | ss_cold | 158 | 159 | | |
+| | | ff_hot | 131 | 132 | | |
 | model against transistors, conversion gain (dB) | at most 0.3 | tt | | | | 0.009 |
 | | | ss_cold | | | | 0.011 |
 | | | ff_hot | | | | 0.008 |
-| LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -30.9 (worst of 30) | -78.7 to -30.9 | |
+| LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -33.2 (worst of 30) | -78.7 to -30.9 | |
 | | | ss_cold | | | -81.2 to -31.2 | |
 | | | ff_hot | | | -72.0 to -30.2 | |
 | IM3 at -20 dBm per tone (dBc, stretch) | at most -40 | tt | | | | -71.8 |
-| | | ss_cold | | | | -73.8 |
+| | | ss_cold | | | | -74.0 |
 | | | ff_hot | | | | -69.1 |
 
 The active power limit applies at tt; the other corners are given for information. Power-down current is judged at ff_hot, where leakage is highest, and counts the current that the IBIAS source delivers into its pin as well as that of VDD.
@@ -189,15 +189,15 @@ The gain over temperature at each corner's process, supply and resistors (run T,
 
 ![Gain over temperature](datasheet/gain_temperature.png)
 
-The gain falls by about 0.004 dB per degree, which is the temperature coefficient of the poly resistors. At the two ends where the resistor corner and the temperature both push the same way (ss_cold at 85 C and ff_hot at -40 C) the nominal gain is within 0.04 dB of the window's edges. With the gain's mismatch sigma of about 0.085 dB (eight samples at tt in run E), roughly one part in three at those combinations falls outside -7.5 to -4.5 dB. The macro has no gain trim, so the integrator should budget for this where the radio meets those combinations.
+The gain falls by about 0.004 dB per degree, which is the temperature coefficient of the poly resistors. At the two ends where the resistor corner and the temperature both push the same way (ss_cold at 85 C and ff_hot at -40 C) the nominal gain is within 0.04 dB of the window's edges. With the gain's mismatch sigma of about 0.085 dB (eight samples at tt in run M), roughly one part in three at those combinations falls outside -7.5 to -4.5 dB. The macro has no gain trim, so the integrator should budget for this where the radio meets those combinations.
 
 ![Two-tone spectrum, transistors](datasheet/twotone.png)
 
-The two-tone spectrum is from the twotone run of `make signoff` at tt (extracted core, 1 us record). The products near 194, 197, 203 and 206 MHz are the IM3 terms, and the line at 200 MHz is LO feedthrough of this nominal part.
+The two-tone spectrum is from the twotone run of `make signoff` at tt in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (extracted core, 1 us record). The products near 194, 197, 203 and 206 MHz are the IM3 terms, and the line at 200 MHz is LO feedthrough of this nominal part.
 
 ![Replica and common-mode loop gain](datasheet/loop.png)
 
-The loop plot is from the loop run of run E at tt (extracted core). The replica loop has about 21.8 dB of gain at 6 MHz and crosses unity near 72 MHz. The common-mode loop crosses at 15 MHz.
+The loop plot is from the loop run at tt in the clean-clone CI run of the commit "Mismatch table on the current circuit, the cost of the lower degeneration, pending figures" (extracted core). The replica loop has about 21.8 dB of gain at 6 MHz and crosses unity near 72 MHz. The common-mode loop crosses at 15 MHz.
 
 ## Output noise
 
@@ -256,7 +256,7 @@ These are two-tone figures. The envelope of two equal tones peaks 6 dB above eit
 
 ![Output power and IM3 against input level, model](datasheet/linearity.png)
 
-The model's spectrum at -26 dBm per tone, from the tt model bench of run E, shows the same products as the transistor spectrum above, at a lower floor because the record is 20 times longer.
+The model's spectrum at -26 dBm per tone, from the tt model bench of the CI run named under the wake-up plot, shows the same products as the transistor spectrum above, at a lower floor because the record is 20 times longer.
 
 ![Two-tone spectrum, model](datasheet/twotone_model.png)
 
