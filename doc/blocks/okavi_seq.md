@@ -6,7 +6,7 @@ The sequencer (okavi_seq) turns the macro on in four steps counted in REF cycles
 |---|---|---|
 | EN | in | asynchronous enable, low resets every flop |
 | REF | in | 20 MHz reference clock |
-| TAILS_ON | in | high once the tails carry about half their current, asynchronous to REF |
+| TAILS_ON | in | high once the tails carry a quarter to a half of their current, asynchronous to REF |
 | bias_en | out | releases the bias |
 | amp_en | out | releases amplifier A and the loop |
 | lo_en | out | releases the LO driver |
