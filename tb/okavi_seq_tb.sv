@@ -134,18 +134,24 @@ module okavi_seq_tb;
     trials = trials + 1;
   endtask
 
+  // Output i rose once and on a REF edge; 0 when its count is wrong, so its timing is not read
+  function automatic bit rose_once_on_edge(int i, string condition);
+    if (rises[i] != 1) begin
+      fail($sformatf("output %0d rose %0d times%s", i, rises[i], condition));
+      return 0;
+    end
+    if (phase(risen_at[i]) > SETTLE)
+      fail($sformatf("output %0d rose %0.2f ns after a REF edge", i, phase(risen_at[i])));
+    return 1;
+  endfunction
+
   // Each output once, in order, on a REF edge, 2-3 then 8, 8 and 4 cycles apart
   task automatic check_sequence(real raised);
     real tolerance = SETTLE / PERIOD;
     real gaps [4] = '{2.0, 8.0, 8.0, 4.0};
     real spacing;
     for (int i = 0; i < 4; i++) begin
-      if (rises[i] != 1) begin
-        fail($sformatf("output %0d rose %0d times", i, rises[i]));
-        continue;
-      end
-      if (phase(risen_at[i]) > SETTLE)
-        fail($sformatf("output %0d rose %0.2f ns after a REF edge", i, phase(risen_at[i])));
+      if (!rose_once_on_edge(i, "")) continue;
       spacing = cycles(i == 0 ? raised : risen_at[i - 1], risen_at[i]);
       if (i == 0 ? spacing < 2.0 - 1e-6 || spacing > 3.0 + tolerance
                  : spacing < gaps[i] - tolerance || spacing > gaps[i] + tolerance)
@@ -160,14 +166,8 @@ module okavi_seq_tb;
     real tolerance = SETTLE / PERIOD;
     real normal_step;
     real spacing;
-    for (int i = 0; i < 4; i++) begin
-      if (rises[i] != 1) begin
-        fail($sformatf("output %0d rose %0d times with the flag late", i, rises[i]));
-        return;
-      end
-      if (phase(risen_at[i]) > SETTLE)
-        fail($sformatf("output %0d rose %0.2f ns after a REF edge", i, phase(risen_at[i])));
-    end
+    for (int i = 0; i < 4; i++)
+      if (!rose_once_on_edge(i, " with the flag late")) return;
 
     spacing = cycles(raised, risen_at[0]);
     if (spacing < 2.0 - 1e-6 || spacing > 3.0 + tolerance)
