@@ -112,6 +112,8 @@ The detector was run with these supply edges and dips, with EN tied high and the
 | dip whose bottom stays above about 0.9 V (1.1 V at ss_cold) | not reset, the logic keeps working | the detector alone in plain ngspice decks that are not kept, schematic |
 | 20 mV of ripple at 1 MHz | no reset, the enable stays above 0.998 VDD | D |
 
+On the way back from a dip, READY shows its old state until the flops act on their reset, for 12 to 46 ns at ss_cold while VDD rises from 0.8 to about 1.1 V (the dip deck of run D at ss_cold with the detector's nodes saved). A host that samples READY while its own supply returns should ignore it until its supply is good.
+
 READY tells the host that the sequence has run and the tails carry their current, not that VDD is in range. With EN tied high and a supply that rises more slowly than about 0.6 V/us (a ramp to 1.8 V longer than about 3 us), READY can come before VDD has reached 1.62 V, so a host that transmits on READY should also wait for its own supply-good signal.
 
 The IBIAS source may start late or be missing. With it starting 1 us after EN, READY came 1.54, 1.59 and 1.54 us after EN at tt, ss_cold and ff_hot, 0.20 to 0.28 us after the tail current had settled, and the gain was within 0.5 dB of its final value from READY on. With IBIAS missing, READY never rose and the RF pins stayed within 1 mV of VDD (run P). So a host may transmit on READY whatever the order in which it brings up VDD, IBIAS and EN.

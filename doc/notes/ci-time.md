@@ -103,3 +103,5 @@ Against that tree the work costs about 16 minutes of analysis time, most of it t
 This work adds the dip bench at three corners (the detector with the sequencer's transistor netlist, 10.2 us at a 200 ps step limit, the note "Dip bench over its CPU aim") and two flops to the sequencer's netlist in the powerdown and dip runs. The clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS" (`.ci/run` with HOME unset and CI=true, 2026-12-20, nothing else running on the eight-core host) ended SIGNOFF PASS for both configurations and printed 111.6 minutes of ngspice analysis time over 88 runs and 129.4 CPU-minutes of user time (`times`), in 23.0 minutes of wall time. The dip runs took 25.2 of the analysis-minutes, and the ss_cold dip run (531 s) was the longest run.
 
 The host was the slow one again. The two-tone runs took 142 to 166 s each, against 61 to 71 s in the record of the model and flow work, and the tree of the commit "README: which run the CI time figures come from", which printed 53 CPU-minutes on an idle machine elsewhere, printed 103.8 to 124.6 on this kind of host. So this run misses the aim of 100 CPU-minutes here, and on a host of the faster kind it would come to roughly 60. A two-core host as slow as this one would need about 129 / 2, or 65 minutes, for the parallel part, plus the flow, DRC and tests, inside the 120 minutes that CI has. signoff/pending keeps ci_time with these figures.
+
+Part of the slowness is the eight parallel runs sharing the host. The ss_cold dip deck of that CI run, rerun alone on the idle host with five more nodes saved, took 295 s of analysis time against 531 s in the CI run.
