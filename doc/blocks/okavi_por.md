@@ -53,7 +53,7 @@ The macro's power-up runs (1 us ramps, EN low through the ramp and EN tied high)
 
 ## Known limits
 
-The flops keep their state at the bottom of a dip, and at ss_cold they act on their reset only once VDD is back above about 1.1 V. So READY shows its old state for a moment on the way back: with the dip deck of the CI run at ss_cold rerun in plain ngspice with the detector's nodes saved, the sequencer's ready output sat above VDD/2 for 12 and 15 ns after the dips with 50 ns edges and for 36 and 46 ns after those with 200 ns edges, while VDD rose from 0.8 to about 1.1 V. EN_SEQ was low throughout, and every flop was clear well before the release. A host that samples READY while its own supply is coming back can see that pulse. In the same rerun, D rose to H within 30 ns of the start of the 0.4 V dip with 50 ns edges, H fell from 1.60 to 1.52 V over the 0.5 us at the bottom, T was empty through the dip, and EN_SEQ rose 75 ns after VDD was back.
+The flops keep their state at the bottom of a dip, and at ss_cold they act on their reset only once VDD is back above about 1.1 V. So READY shows its old state for a moment on the way back: with the dip deck of the CI run at ss_cold rerun in plain ngspice with the detector's nodes saved, the sequencer's ready output sat above VDD/2 for 12 and 15 ns after the dips with 50 ns edges and for 36 and 46 ns after those with 200 ns edges, while VDD rose from 0.8 to about 1.1 V. EN_SEQ was low throughout, and every flop was clear well before the release. A host that samples READY while its own supply is coming back can see that pulse. In the same rerun, D passed 0.8 V 46 ns after the start of the 0.4 V dip with 50 ns edges, H fell from 1.60 to 1.52 V over the 0.5 us at the bottom, T was empty through the dip, and EN_SEQ rose 55 ns after VDD was back.
 
 At ss_cold, dips to 0.7 to 0.8 V with 50 ns edges are not caught: D needs about 0.85 V between H and VDD there, and `up`'s pull-down is too weak with 0.7 V on its gate at -40 C. In such a dip the flops kept their READY state, so the sequencer stays in a legal state, but READY does not fall while the analog blocks recover (the note "Supply detector reach at ss_cold"). Dips whose bottom stays above about 0.9 V (tt, and ff_hot with 200 ns edges) or 1.1 V (ss_cold) are not reset, and the logic still works there. Deeper dips that are not required to reset mostly do, which is harmless (detector alone, plain ngspice, dips 1.6 us after a 50 ns power-up).
 
