@@ -4,7 +4,7 @@ PYTHON ?= python3
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 CONFIG := signoff/okavi.toml
 
-.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch linearity noise ripple gain-temperature powerup datasheet flow clean
+.PHONY: all python-deps gmid test signoff sim schematic crossings mismatch linearity noise ripple gain-temperature powerup trim-drift datasheet flow clean
 
 all: seq
 
@@ -42,7 +42,7 @@ flow:
 # each block's shortest bench at the crossings, and mismatch samples at every locked corner
 TODAY := $(shell date -u +%Y-%m-%d)
 SCHEMATIC_BENCHES := bias lodrv gain twotone compression lo_leak loop top powerdown
-CROSSING_BENCHES := bias lodrv loop gain twotone compression
+CROSSING_BENCHES := bias lodrv loop gain twotone compression gain_trim
 MISMATCH_RUNS := $(foreach corner,tt ss_cold ff_hot,gain:$(corner):8 twotone:$(corner):8 loop:$(corner):8 lo_leak:$(corner):30)
 
 schematic: python-deps seq
@@ -109,6 +109,20 @@ powerup: python-deps seq layout
 	vvp -n build/powerup/states.vvp > build/powerup/states.log
 	$(PYTHON) tools/powerup_table.py build/powerup --title "Extracted core, make powerup ($(TODAY))" > build/powerup/table.md
 	@cat build/powerup/table.md
+
+# Trims found at 27 C (the carrier over mismatch samples at tt, the gain at every locked process
+# corner), then the codes held at -40 C and 85 C; failures are kept in the table
+TRIM_SAMPLES := 8
+TRIM_CARRIER := signoff sim $(CONFIG) carrier_trim --corner tt --samples $(TRIM_SAMPLES) -j 4
+TRIM_GAIN := signoff sim $(CONFIG) gain_trim --corner ss_cold,ff_hot --at temp=27 --samples 0 -j 2
+
+trim-drift: python-deps seq layout
+	@rm -rf build/trim_drift && mkdir -p build/trim_drift
+	$(TRIM_CARRIER) --out build/trim_drift/carrier > build/trim_drift/carrier.log 2>&1 || true
+	$(TRIM_GAIN) --out build/trim_drift/gain > build/trim_drift/gain.log 2>&1 || true
+	$(PYTHON) tools/trim_drift.py build/trim_drift/carrier/spec build/trim_drift/gain/spec --jobs 4 \
+	  --title "Extracted core, make trim-drift ($(TODAY))" > build/trim_drift/table.md; \
+	  status=$$?; cat build/trim_drift/table.md; exit $$status
 
 datasheet: python-deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PIP) matplotlib

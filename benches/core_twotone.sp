@@ -3,4 +3,5 @@
 .include $ROOT/cells/okavi_amp.sp
 .include $ROOT/cells/okavi_fb.sp
 .include $ROOT/cells/okavi_lodrv.sp
+.include $ROOT/cells/okavi_trim.sp
 .include $ROOT/benches/twotone.sp

@@ -16,8 +16,10 @@ ren_lo VDD LO_EN 1k
 xbias VDD 0 IBIAS BIAS_EN AMP_EN AMPON NTAIL VSREF VBN VBP TAILS_ON okavi_bias
 xamp VDD 0 XP XN GPA GNA S VSREF VBN VBP AMPON okavi_amp
 xcore VDD 0 GP GN S NTAIL LOP LON RFP RFN YP YN okavi_core
-xfb VDD 0 BBP BBN XP XN YP YN AMPON okavi_fb
+xfb VDD 0 BBP BBN XP XN YP YN AMPON GT0 GT1 GT2 GT3 GT4 okavi_fb
 xlodrv VDD 0 LOS LO_EN LOP LON okavi_lodrv
+xtrim VDD 0 NTAIL AMPON YP YN CT0 CT1 CT2 CT3 CT4 CT5 CT6 okavi_trim
+xcodes CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 0 okavi_trimdrive
 cw_gpa GPA 0 5f
 cw_gna GNA 0 5f
 cw_gp GP 0 5f

@@ -12,7 +12,9 @@ xib IBIAS 0 okavi_ibias
 ren_bias VDD BIAS_EN 1k
 ren_amp VDD AMP_EN 1k
 ren_lo VDD LO_EN 1k
-xdut VDD 0 BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN TAILS_ON okavi_analog
+xtrim CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 0 okavi_trimdrive
+xdut VDD 0 BBP BBN LO IBIAS RFP RFN BIAS_EN AMP_EN LO_EN TAILS_ON
++ CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 okavi_analog
 ctails TAILS_ON 0 20f
 xload RFP RFN VDD 0 okavi_rfload
 

@@ -8,6 +8,10 @@
 .param side={0.0112*1.05}
 * baseband common mode as a share of VDD; 0 is a sleeping filter holding the pins at VSS
 .param bb_level=0.5
+* every trim input high, 0.36 V under VDD, as a host on a lower rail may hold it
+.param ct=-63
+.param gt=-1
+.param trim_high={vdd - 0.36}
 .param bb_side={bb_level > 0 ? side : 0}
 
 vdd VDD 0 {vdd}
@@ -22,7 +26,9 @@ vibias IBIAS_SOURCE IBIAS 0
 vref refsrc 0 pulse(0 {vdd} 1.3n 1n 1n 24n 50n)
 rref refsrc REF 50
 ren EN 0 50
-xdut VDD 0 BBP BBN LO REF IBIAS EN RFP RFN READY okavi
+xtrim CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 0 okavi_trimdrive
+xdut VDD 0 BBP BBN LO REF IBIAS EN RFP RFN READY
++ CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 okavi
 xload RFP RFN VDD 0 okavi_rfload
 xready READY 0 0 VDD VDD readyb sky130_fd_sc_hd__inv_1
 

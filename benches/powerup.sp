@@ -55,7 +55,9 @@ xout IBIAS ref VSUP VSUP sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.
 cpin IBIAS VSS 1p
 .ends okavi_ibias_rail
 
-xdut VDD 0 BBP BBN LO REF IBIAS EN RFP RFN READY okavi
+xtrim CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 0 okavi_trimdrive
+xdut VDD 0 BBP BBN LO REF IBIAS EN RFP RFN READY
++ CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 okavi
 xload RFP RFN VDD 0 okavi_rfload
 xready READY 0 0 VDD VDD readyb sky130_fd_sc_hd__inv_1
 

@@ -29,7 +29,9 @@ vref refsrc 0 pulse(0 {vdd} 1.3n 1n 1n 24n 50n)
 rref refsrc REF 50
 ven ensrc 0 pwl(0 0 {ton} 0 {ton+1n} {vdd} {toff} {vdd} {toff+1n} 0)
 ren ensrc EN 50
-xdut VDD 0 BBP BBN LO REF IBIAS EN RFP RFN READY okavi
+xtrim CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 0 okavi_trimdrive
+xdut VDD 0 BBP BBN LO REF IBIAS EN RFP RFN READY
++ CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 okavi
 xload RFP RFN VDD 0 okavi_rfload
 xready READY 0 0 VDD VDD readyb sky130_fd_sc_hd__inv_1
 

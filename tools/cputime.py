@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Analysis time of every ngspice run under one or more signoff build folders, from 'rusage time' lines."""
+"""CPU time of every run under one or more signoff build folders: the analysis time of each deck
+from its 'rusage time' lines, and the cpu_s figure that a command bench prints."""
 
 import pathlib
 import re
 import sys
 
 PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
+COMMAND = re.compile(r"^cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def runs(root):
@@ -17,6 +19,10 @@ def runs(root):
             continue
         times = PATTERN.findall(log.read_text(errors="replace"))
         seconds = sum(float(value) for value in times) if times else None
+        found.append((str(log.parent.relative_to(root)), seconds))
+    for log in sorted(root.glob("**/command.log")):
+        times = COMMAND.findall(log.read_text(errors="replace"))
+        seconds = float(times[-1]) if times else None
         found.append((str(log.parent.relative_to(root)), seconds))
     return found
 
@@ -33,8 +39,8 @@ def main(argv):
     roots = [pathlib.Path(name) for name in argv[1:]] or [pathlib.Path("build/signoff/okavi")]
     table = []
     for root in roots:
-        if not any(root.glob("**/run.log")):
-            print(f"cputime: no run.log under {root}", file=sys.stderr)
+        if not any(root.glob("**/run.log")) and not any(root.glob("**/command.log")):
+            print(f"cputime: no run.log or command.log under {root}", file=sys.stderr)
             return 2
         table += [(root.name, run, seconds) for run, seconds in runs(root)]
 

@@ -99,7 +99,9 @@ cw_vsref VSREF 0 10f
 CORE = """\
 vbbp BBP 0 {{vdd/2}}
 vbbn BBN 0 {{vdd/2}}
-xfb VDD 0 BBP BBN XP XN YPL YNL AMPON okavi_fb
+xfb VDD 0 BBP BBN XP XN YPL YNL AMPON GT0 GT1 GT2 GT3 GT4 okavi_fb
+xtrim VDD 0 NTAIL AMPON YP YN CT0 CT1 CT2 CT3 CT4 CT5 CT6 okavi_trim
+xcodes CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 0 okavi_trimdrive
 vyp YPL YP 0
 vyn YNL YN 0
 xload RFPL RFNL VDD 0 okavi_rfload
@@ -148,7 +150,8 @@ def block_runs(work, environment, root):
             "vdd VDD 0 {{vdd}}\nvampon AMPON 0 {{vdd}}\n"
             "vbbp BBP 0 {{vdd/2}}\nvbbn BBN 0 {{vdd/2}}\n"
             f"vxp XP 0 {x0:.6f}\nvxn XN 0 {x0:.6f}\nvyp YP 0 {y0:.6f}\nvyn YN 0 {y0:.6f}\n"
-            "xfb VDD 0 BBP BBN XP XN YP YN AMPON okavi_fb\n").format(root=root) + CONTROL_START
+            "xfb VDD 0 BBP BBN XP XN YP YN AMPON GT0 GT1 GT2 GT3 GT4 okavi_fb\n"
+            "xcodes CT0 CT1 CT2 CT3 CT4 CT5 CT6 GT0 GT1 GT2 GT3 GT4 0 okavi_trimdrive\n").format(root=root) + CONTROL_START
     for side, other in (("p", "n"), ("n", "p")):
         body += (f"dc vy{side} {y0 - 0.02:.6f} {y0 + 0.02:.6f} 0.002\n"
                  f"let amps = -i(vy{side})\nlet other = -i(vy{other})\nwrdata fb_y{side}.dat amps other\n"

@@ -39,7 +39,7 @@ The reference draws about 24 uA from VDD while NTAIL is up, and the DAC's own cu
 
 The testbench benches/trim_dac.sp feeds NTAIL from a copy of the IBIAS diode at 20 uA, holds AMPON at VDD and YP and YN at VDD - 0.17 V, and drives the CT pins through 1 kohm. It runs an operating point at every code from -63 to +63, where a positive code has CT6 low and sinks from YP, and reads the signed current from YP minus that from YN. The unit is the end-point slope of that current over the 126 steps, DNL is each step over the unit minus one, and INL is the distance from the end-point line. It then reads the capacitance at YP from an AC run at 1 GHz, with the full code on YP and on YN, checks AMPON low with NTAIL still up, and finally sets the power-down state (AMPON low, NTAIL at 0 V, CT pins at VDD - 0.36 V).
 
-Schematic, benches/trim_dac.sp in plain ngspice with each corner's model lines ahead of the deck:
+Schematic, `signoff sim signoff/okavi.toml trim_dac --corner tt,ss_cold,ff_hot --samples 0` (the same figures as the first runs in plain ngspice with each corner's model lines ahead of the deck):
 
 | figure | tt | ss_cold | ff_hot | requirement |
 |---|---|---|---|---|
@@ -75,8 +75,6 @@ Two further runs were made on the schematic at tt and not kept as benches. In a 
 
 ## Known limits
 
-The block is not yet instantiated in okavi_analog and not yet drawn, and no sign-off configuration lists it or its bench. The figures above come from plain ngspice runs of the bench on the schematic. drain_min_v probes the inner nets drain0 to drain5, which a layout must label.
+The block is a schematic, instantiated in okavi_analog after the other leaves, and not yet drawn. drain_min_v probes the inner nets drain0 to drain5, which a layout must label.
 
-At large codes the DAC's noise is not small next to R1's own thermal noise current, 5.6 pA/rtHz per side. The output noise at a non-zero code has not been run.
-
-The unit follows IBIAS through NTAIL, while the offset it cancels follows the converters' gm, so a code found at 27 C will drift over temperature. That drift has not been measured here.
+At large codes the DAC's noise is not small next to R1's own thermal noise current, 5.6 pA/rtHz per side. Most of it is the reference's noise, copied up to 63/5 times by the mirror, and a filter on the units' gate line would take most of it off at 5 MHz. The output noise at a non-zero code has not been run.
