@@ -1,7 +1,4 @@
 * Okavi bench environment: RF load, IBIAS source, LO source
-* one thread a run, as the CPU budget counts them
-.option num_threads=1
-
 * next stage: 100 ohm differential, 1 pF per side, RF chokes of Q 10 at 200 MHz
 .subckt okavi_rfload RFP RFN VDD VSS
 lchp VDD chp 1u

@@ -272,3 +272,64 @@ on the transistor netlists in ``cells/``.
      - The bias bench prints the pin voltage: 0.838 V at ss_cold with 22 uA at 1.62 V, 0.79 V
        at tt and 0.76 V at ff_hot. powerdown_current (pin 0.08 pA at ff_hot), bias_startup
        (145, 159 and 132 ns) and wake with the pin starting at VDD.
+   * - T-1 (review of the trim plan)
+     - tt with the resistors high: a carrier nulled at GT = 0 and then used at GT = +5 gains
+       about 20 uA of main current (-50.9 dBm), because the gain code scales the part of the
+       offset that amplifier A makes while the DAC's current does not change.
+     - serious
+     - The carrier search runs the gain search first and reads the carrier at the gain code
+       it found; the datasheet's procedure sets GT first, and a change of GT voids the CT
+       code.
+     - carrier_trimmed over 16 samples at tt, each trimmed at its own gain code (the search
+       chose GT = 0 or 1 there); ``make trim-drift`` holds the codes at -40 and 85 C.
+   * - T-2
+     - Two gain runs of 60 to 200 s for each of 13 cases would add 26 to 87 CPU-minutes to
+       CI, and the crossings of a process with the opposite resistor corner cannot be set by
+       ``at``.
+     - serious
+     - The gain code comes from a DC reading of the feedback network's conductance at Y at
+       every code (about 1 s), aimed at -6.0 dB plus the quad's 0.12 dB of loss, and is
+       checked by a gain run of 250 ns at a 50 ps step limit; a second run follows only when
+       the measured gain moves the code. The resistor-corner crossings run in
+       ``make crossings``.
+     - tools/cputime.py's table in the CI log, which now counts the command benches' own
+       CPU figure; the crossing table (note "Gain trim search took two full gain runs at
+       every case").
+   * - T-4
+     - powerdown at ff_hot with a host driving the trim inputs high at 1.62 V on a 1.98 V
+       supply: a plain inverter input would see 0.36 V of VSG, up to 6 uA for ten inputs.
+     - moderate
+     - Every CT and GT input goes first into a NAND with AMPON (or, for the inverted sign
+       bit, a NOR with its complement), whose series stack is open in power-down.
+     - powerdown_current and powerdown_current_sleeping_filter, with every trim input held
+       high 0.36 V below VDD through 1 kohm; the fb_trim and trim_dac benches read the
+       blocks' own power-down current with their inputs there.
+   * - T-5
+     - The plan's first gain trim table gave steps and a range that did not follow from its
+       own unit, because the steps are equal in conductance and not in dB.
+     - minor
+     - The built trim has a unit of 1.7% of the loop's conductance, five bits in two's
+       complement, and steps of 0.12 to 0.20 dB over -2.75 to +1.97 dB.
+     - the fb_trim bench at every locked corner (gain range and step per corner); the gain
+       search's codes at the corners and crossings.
+   * - R-16 (review of the bias and power-up work)
+     - The worst untrimmed samples need about 200 to 217 uA of main current, and a DAC of
+       +/-31 units of 8 uA covers only 1.14 times the worst one.
+     - moderate
+     - okavi_trim: sign and six bits of units of about 1 uA at Y (8 uA of main current),
+       63 units at full code, each unit a separate device (nfet W = 1, L = 4) mirrored from
+       the tail gate line, so the DAC ramps with the tails and is off in power-down.
+     - the trim_dac bench (unit 0.91 to 1.02 uA and full code 57 to 64 uA over the locked
+       corners, no negative step over 30 samples at tt, schematic); carrier_trimmed over 16
+       samples at tt.
+   * - R-17
+     - A 3.1% unit on four bits left 0.054 dB at the low-gain crossing, and a code chosen
+       from the conductance alone misses the main-replica mismatch, which is most of the
+       gain's spread over samples.
+     - moderate
+     - Five bits with a 1.7% unit, each segment half with its own switch; the gain search
+       corrects the conductance's code from a measured gain and runs again when the code
+       moves, three gain runs at most.
+     - gain_trimmed at every corner, gain_trimmed_hot_rhigh and gain_trimmed_cold_rlow, the
+       trimmed gain over the carrier row's samples, and loop_phase_margin_trimmed at the
+       codes chosen.

@@ -11,6 +11,7 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -33,10 +34,10 @@ def figures_of(log):
 def trimmed_runs(folders):
     runs = []
     for folder in folders:
-        for log in sorted(pathlib.Path(folder).glob("**/command.log")):
+        for log in sorted(pathlib.Path(folder).resolve().glob("**/command.log")):
             figures = figures_of(log)
             header = (log.parent / "header.spice").read_text()
-            if "gt_code" not in figures or not re.search(r"^\.temp 27\s*$", header, re.MULTILINE):
+            if "gt_code" not in figures or not re.search(r"^\.temp 27(\.0*)?\s*$", header, re.MULTILINE):
                 continue
             runs.append((log.parent, figures))
     return runs
@@ -54,6 +55,11 @@ def held(folder, figures, temperature, out, root):
     """Gain and carrier of one trimmed run with its codes held at another temperature."""
     work = out / f"{folder.parent.name}_{folder.name}_{temperature}"
     work.mkdir(parents=True, exist_ok=True)
+    # ngspice must start as it did in the trim run, with signoff's .spiceinit in its folder
+    init = folder.parents[2] / "spice" / ".spiceinit"
+    if not init.exists():
+        raise BenchError(f"no {init} beside the trim run")
+    shutil.copy(init, work / ".spiceinit")
     header = work / "header.spice"
     header_at(folder / "header.spice", header, temperature)
     vdd = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.MULTILINE)

@@ -15,7 +15,8 @@ R1 and R2 are both res_high_po, so the gain moves with the poly sheet resistance
 | bias | beta multiplier with start-up, switched IBIAS input, tail ramp, VSREF for the converters' common source |
 | amplifier A | folded-cascode OTA of the replica loop, with a common-mode loop that holds the converters' shared source at VSREF |
 | core | one replica and eight main converter units in a common-centroid array, the quad and the replica switches (drawn and extracted) |
-| feedback network | R1 loads with a power-down header, four R2 |
+| feedback network | R1 loads with a power-down header and the gain trim's switched segments, four R2 |
+| carrier trim | current DAC of 63 units of about 1 uA on one replica load node, which cancels the converter's offset |
 | LO driver | gated LO input, two matched inverter chains whose phases overlap high, so the quad never opens |
 | supply detector | holds the sequencer in reset until VDD has passed about one PMOS threshold |
 | sequencer | REF counter that releases bias, amplifier and LO in turn and raises READY |
@@ -44,6 +45,8 @@ The drawn core holds the nine units in a 3 by 3 array with the replica in the mi
 | IBIAS | analog in | 20 uA +/- 10% into the pin, which sits at 0.76 to 0.84 V; every converter tail runs at 25 times this current; off in power-down |
 | EN | digital in | enable, asynchronous, low is power-down |
 | READY | digital out | high once the tails carry their current, the LO is released and the output has settled; stays low while IBIAS is missing |
+| CT[6:0] | digital in, static | carrier trim, sign (CT6) and magnitude (CT[5:0]) of the offset DAC; zero draws no current |
+| GT[4:0] | digital in, static | gain trim, two's complement from -16 to +15 in steps of about 1.7% of the gain; zero is the untrimmed gain |
 | RFP, RFN | analog out | open drains of the quad, to off-chip chokes at VDD and the load |
 | VDD, VSS | supply | single supply |
 
