@@ -317,7 +317,7 @@ on the transistor netlists in ``cells/``.
        +/-31 units of 8 uA covers only 1.14 times the worst one.
      - moderate
      - okavi_trim: sign and six bits of units of about 1 uA at Y (8 uA of main current),
-       63 units at full code, each unit a separate device (nfet W = 1, L = 4) mirrored from
+       63 units at full code, each unit a finger (nfet W = 1, L = 4) mirrored from
        the tail gate line, so the DAC ramps with the tails and is off in power-down.
      - the trim_dac bench (unit 0.91 to 1.02 uA and full code 57 to 64 uA over the locked
        corners, no negative step over 30 samples at tt, schematic); carrier_trimmed over 16

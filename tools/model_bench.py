@@ -59,12 +59,12 @@ def finish(work, name, process):
     return log
 
 
-def logged(work, name, keys):
-    """Values echoed as 'fitdata KEY VALUE' by a deck's control block."""
+def logged(work, name, keys, form="fitdata {key} "):
+    """Values echoed as 'fitdata KEY VALUE' (or another form) by a deck's control block."""
     text = open(os.path.join(work, name + ".log")).read()
     values = {}
     for key in keys:
-        found = re.findall(rf"^fitdata {key} (\S+)\s*$", text, re.MULTILINE)
+        found = re.findall(rf"^{form.format(key=key)}(\S+)\s*$", text, re.MULTILINE)
         if len(found) != 1:
             raise BenchError(f"{name}: {key} was not measured")
         try:
@@ -373,9 +373,14 @@ def children_cpu():
     return usage.children_user + usage.children_system
 
 
-if __name__ == "__main__":
+def run_command(entry, failures):
+    """A command bench's entry point: a failure prints one Error line and exits 1."""
     try:
-        main()
-    except (BenchError, model_fit.FitError, spectrum.SpectrumError) as failure:
+        entry()
+    except failures as failure:
         print(f"Error: {failure}")
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_command(main, (BenchError, model_fit.FitError, spectrum.SpectrumError))

@@ -43,12 +43,7 @@ class Search:
             self.header_params = "".join(line for line in handle if line.lower().startswith(".param"))
 
     def deck(self, title, body):
-        environment = self.environment
-        return (f"* {title}\n"
-                f".include {environment['header']}\n"
-                f".include {environment['netlist']}\n"
-                ".option num_threads=1\n"
-                f"{body}\n{self.header_params}.end\n")
+        return model_bench.kit_deck(title, self.environment, body + "\n" + self.header_params)
 
     def run(self, name, title, body):
         self.runs += 1
@@ -114,18 +109,7 @@ class Search:
         text = re.sub(r"^\.end\s*$", "", text, flags=re.MULTILINE)
         text = text.replace(".control\n", f".param gt={gain_code}\n.control\n", 1)
         self.run("loop", f"Okavi trim: replica loop at GT {gain_code}", text)
-        with open(os.path.join(self.work, "loop.log")) as handle:
-            log = handle.read()
-        margins = {}
-        for key in ("pm_deg", "cmfb_pm_deg"):
-            found = re.findall(rf"^{key} = (\S+)\s*$", log, re.MULTILINE)
-            if len(found) != 1:
-                raise BenchError(f"loop run at GT {gain_code}: {key} was not measured")
-            try:
-                margins[key] = float(found[0])
-            except ValueError:
-                raise BenchError(f"loop run at GT {gain_code}: {key} is not a number ({found[0]})") from None
-        return margins
+        return model_bench.logged(self.work, "loop", ["pm_deg", "cmfb_pm_deg"], form="{key} = ")
 
     def gain_search(self):
         """First code from the conductance, then corrected from measured gains, three gain runs at most."""
@@ -225,8 +209,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, trim.TrimError, spectrum.SpectrumError) as failure:
-        print(f"Error: {failure}")
-        sys.exit(1)
+    model_bench.run_command(main, (BenchError, trim.TrimError, spectrum.SpectrumError))

@@ -6,7 +6,7 @@ The replica loop is the point of the design. Amplifier A drives the gates of the
 
     G = N (2/pi) R_L (1/R1 + 1/R2),  N = 8, R_L = 50 ohm, R1 = 535 ohm, R2 = 10 kohm  ->  -6.00 dB
 
-Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot). R1 is chosen to centre the gain between the resistor extremes, including the crossings where the high resistor corner meets 85 C.
+Both resistors are res_high_po, so the gain moves only with their sheet resistance (about -0.9 dB at ss_cold and +1.0 dB at ff_hot). R1 is chosen to centre the gain between the resistor extremes, including the crossings where the high resistor corner meets 85 C. Two static trims take out what is left: GT[4:0] switches binary segments of R1 (steps of about 1.7% of the loop's conductance, -2.75 to +1.97 dB), and CT[6:0] drives a current DAC of 63 units of about 1 uA on one replica load node, which cancels the converter's offset and so the carrier. With both codes at zero the macro is the untrimmed circuit that the specification's rows judge.
 
 ```
    EN ──> okavi_por ──> okavi_seq (REF, TAILS_ON) ──> bias_en, amp_en, lo_en (kit buffers) ──> READY
@@ -124,7 +124,11 @@ The clean-clone CI run named under Results (`.ci/run` with HOME unset and CI=tru
 | EN | digital in | asynchronous enable; low is power-down; may be high while VDD ramps, or tied high |
 | RFP, RFN | analog out | open drains of the quad, to off-chip RF chokes at VDD and a 100 ohm differential load |
 | READY | digital out | high once the tails carry their current and the LO has run for four REF cycles, so the output is valid; never high with IBIAS missing |
+| CT[6:0] | digital in, static | carrier trim: CT6 chooses the replica load node (low YP, high YN) and CT[5:0] the number of DAC units of about 1 uA; zero draws no DAC current |
+| GT[4:0] | digital in, static | gain trim, two's complement from -16 to +15, steps of 0.12 to 0.20 dB; zero is the untrimmed gain |
 | VDD, VSS | supply | 1.62 to 1.98 V |
+
+CT and GT are static inputs from the host's register file on the macro's own VDD, high within 0.1 V of VDD. They are not resynchronised and may change only while EN is low or after READY. Each input meets AMPON in its first gate, so in power-down a high up to 0.36 V below VDD opens no path between the supplies. The gain is trimmed first and the carrier at the final gain code, because GT scales the part of the offset that amplifier A makes, so a change of GT voids the CT code. The datasheet gives the procedure.
 
 ## Blocks
 
@@ -133,9 +137,10 @@ The clean-clone CI run named under Results (`.ci/run` with HOME unset and CI=tru
 | okavi_bias | beta multiplier with start-up and power-down, IBIAS input diode with its drain-to-gate switch and tail ramp, VSREF from a VGS difference that tracks the tail VDSAT, AMPON hold, tail-on flag (TAILS_ON) for the sequencer | 86 uA |
 | okavi_amp | amplifier A, NMOS-input folded cascode with a two-stage CMFB that holds S at VSREF | 0.3 mA |
 | okavi_core | eight main units and one replica unit with their tails, the quad and the replica switches, drawn by tools/core_layout.py | 4.56 mA |
-| okavi_fb | R1 loads with their power-down header, four R2 | (in the core's current) |
+| okavi_fb | R1 loads with their power-down header, each R1 a fixed part and five binary gain-trim segments with a switch per half, four R2 | (in the core's current) |
+| okavi_trim | carrier-trim DAC, 63 units of about 1 uA (nfet fingers of W = 1, L = 4) mirrored from the tail gate line, summed and switched to YP or YN by CT6 | 24 uA of reference, and up to 64 uA from Y |
 | okavi_lodrv | gated LO input, two matched inverter chains, high-overlap output stage | 0.15 mA |
-| okavi_analog | the five leaves with estimated wire loads between them | |
+| okavi_analog | the six leaves with estimated wire loads between them | |
 | okavi_por | supply detector that holds the sequencer's enable low until VDD has passed about 1.0 to 1.25 V and after every supply dip that falls about one PMOS threshold below the held supply (28 devices) | 3.5 uA with EN high, leakage with EN low |
 | okavi | okavi_analog, the supply detector, the sequencer's gate netlist and its output buffers | |
 | okavi (model/okavi.va) | Verilog-A model of the signal path: input network with both R2, one-pole loop, tail-limited converter with a cubic term, N main units, LO lag and quad as a tanh of the LO voltage, offset current | |
@@ -154,7 +159,7 @@ Run the tests (measurement code and the sequencer's testbench):
 
     make test
 
-`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate), `make ripple` (the sidebands of 20 mV of supply ripple at 1 MHz, split into AM and PM), `make powerup` (the supply detector alone, the macro powering up with EN low and with EN tied high, the top bench with the host's IBIAS source starting 1 us after EN and missing, and every power-up state of the sequencer's flops on the RTL) and `make gain-temperature` (gain at -40, 27 and 85 C at each corner). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
+`make sim BENCH=gain CORNER=ss_cold` runs one bench at one corner while designing, and `make gmid` writes the gm/ID tables of the kit devices to build/gmid/. `make layout` draws the core into build/layout/, and `make layout-png` renders its picture for doc/blocks/. `make flow` runs the sequencer through the stock flow into build/flow. Longer targets run outside CI and write a table each: `make schematic` (every bench on the schematic core), `make crossings` (each block's shortest bench at the crossings in crossings/okavi_crossings.toml), `make mismatch` (mismatch samples at every locked corner), `make linearity` (output power and IM3 against input level on the model at each corner), `make noise` (the output noise estimate), `make ripple` (the sidebands of 20 mV of supply ripple at 1 MHz, split into AM and PM), `make powerup` (the supply detector alone, the macro powering up with EN low and with EN tied high, the top bench with the host's IBIAS source starting 1 us after EN and missing, and every power-up state of the sequencer's flops on the RTL) `make gain-temperature` (gain at -40, 27 and 85 C at each corner) and `make trim-drift` (the trim searches at 27 C, eight carrier samples at tt and the gain at each process corner, with the codes then held at -40 and 85 C). `make datasheet` draws the datasheet's plots from the outputs of `make signoff` and these targets. `.ci/run` installs what it needs, builds from source, runs `make signoff` and `make test`, and prints the open items and the time of each run.
 
 | folder | contents |
 |---|---|
@@ -163,7 +168,7 @@ Run the tests (measurement code and the sequencer's testbench):
 | rtl/, tb/ | the sequencer and its Icarus testbench |
 | flow/ | the sequencer's configuration, constraints, power grid and script for the stock OpenROAD flow |
 | model/ | the Verilog-A model |
-| tools/ | gm/ID tables, the spectrum measurement, the model's fit, bench and linearity scripts, the core's layout script and its picture, the sequencer's synthesis and netlist scripts, the datasheet plots, the CPU and corner tables |
+| tools/ | gm/ID tables, the spectrum measurement, the model's fit, bench and linearity scripts, the gain and carrier trim searches and their drift table, the core's layout script and its picture, the sequencer's synthesis and netlist scripts, the datasheet plots, the CPU and corner tables |
 | signoff/ | the two configurations (okavi, kind models, and okavi_core, kind analog), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` and not by CI |
 | tests/ | unit tests, their own test inputs (tests/cases/) and the planted faults |

@@ -121,6 +121,44 @@ READY tells the host that the sequence has run and the tails carry their current
 
 The IBIAS source may start late or be missing. With it starting 1 us after EN, READY came 1.54, 1.59 and 1.54 us after EN at tt, ss_cold and ff_hot, 0.20 to 0.28 us after the tail current had settled, and the gain was within 0.5 dB of its final value from READY on. With IBIAS missing, READY never rose and the RF pins stayed within 1 mV of VDD (run P). So a host may transmit on READY whatever the order in which it brings up VDD, IBIAS and EN.
 
+## Trims
+
+Two static trim buses set the gain and cancel the carrier. Both are inputs from the host's register file on the macro's own VDD, and a high must be within 0.1 V of VDD. They carry no clock and are not resynchronised, so they may change only while EN is low or after READY. With both codes at zero the macro is the untrimmed circuit, and every limit of the electrical table holds there.
+
+GT[4:0] is the gain code, two's complement from -16 to +15. It switches five binary segments of R1 in each half of the feedback network, with a unit of about 1.7% of the loop's conductance, so the steps are equal in conductance and are 0.12 dB at the top of the range and 0.20 dB at the bottom. Code -16 lowers the gain by 2.75 dB and +15 raises it by 1.97 dB at every locked corner (run F). CT[6:0] drives a current DAC that sinks up to 63 units of about 1 uA from one of the replica's load nodes, YP with CT6 low and YN with CT6 high. The loop holds that node, so each unit moves the main converter's differential DC current by about 8 uA and the carrier at the pins by about 0.5 mV peak. The unit follows IBIAS, from 0.91 uA at ss_cold to 1.02 uA at ff_hot, and full code sinks 57 to 64 uA (run F).
+
+The gain must be trimmed first. The carrier that the DAC cancels is partly amplifier A's offset, carried to the converter through the loop's conductance, and GT changes that conductance, so a change of GT voids the CT code. The procedure that the trim searches follow, and that a production test can follow, is:
+
+1. Read the gain at GT = 0 (or at the code that the conductance predicts), with a tone of -26 dBm at 5 MHz.
+2. Move GT by the number of steps that brings the gain nearest -6.0 dB, and read it again. Repeat once if the code moved by more than one step.
+3. With no input and GT held, read the complex carrier at the LO frequency at CT = 0 and at one other code, for example the magnitude that cancels the first reading at 0.5 mV per unit.
+4. The carrier moves along a straight line in the complex plane as CT changes. Take the code where the line passes nearest zero, round it and check it with a third reading.
+
+The searches run this procedure on the transistors at each corner and mismatch sample (tools/trim_bench.py, with the arithmetic in tools/trim.py). In the table below the gain is trimmed at each corner and crossing, and the carrier over 16 mismatch samples at tt, each at its own gain code (run E).
+
+TABLE_TRIMMED
+
+The DAC cannot remove the part of the carrier that is in quadrature with the offset's (LO coupling through the quad's gate-drain capacitance and the mismatch of its drain nodes), so that part sets the floor of the trimmed carrier. In run E the line of each sample passed within FLOOR dBm of zero.
+
+A code found at 27 C drifts over temperature, because the resistors' temperature coefficient moves the gain and the offset follows the converters' gm while the DAC unit follows IBIAS. `make trim-drift` trims at 27 C, eight samples for the carrier at tt and the gain at each locked process corner, and holds the codes at -40 C and 85 C (run TD, extracted core):
+
+| trimmed at 27 C | GT | CT | gain at -40, 27, 85 C (dB) | carrier at -40, 27, 85 C (dBm) |
+|---|---|---|---|---|
+| tt, sample 1 | 1 | 0 | -5.693, -5.945, -6.227 | -68.0, -65.1, -64.3 |
+| tt, sample 2 | 1 | 14 | -5.690, -5.935, -6.214 | -65.9, -71.0, -59.7 |
+| tt, sample 3 | 0 | 5 | -5.812, -6.063, -6.344 | -62.3, -67.9, -70.9 |
+| tt, sample 4 | 1 | 0 | -5.754, -6.002, -6.285 | -75.1, -67.1, -61.1 |
+| tt, sample 5 | 1 | 7 | -5.681, -5.934, -6.219 | -72.1, -77.8, -69.3 |
+| tt, sample 6 | 0 | -8 | -5.813, -6.062, -6.343 | -69.4, -65.2, -63.3 |
+| tt, sample 7 | 1 | -5 | -5.687, -5.936, -6.217 | -74.1, -80.7, -75.1 |
+| tt, sample 8 | 1 | 10 | -5.762, -6.008, -6.285 | -56.9, -71.9, -63.5 |
+| ff_hot corner at 27 C, nominal | -8 | 0 | -5.776, -6.022, -6.301 | -80.8, -82.1, -82.8 |
+| ss_cold corner at 27 C, nominal | 9 | 0 | -5.723, -5.973, -6.259 | -81.1, -79.5, -80.0 |
+
+The gain moves by about +0.25 dB at -40 C and -0.28 dB at 85 C, which is the resistors' temperature coefficient, so a part trimmed at 27 C stays within 0.35 dB of -6.0 dB from -40 to 85 C rather than within the 0.2 dB it has at its trim temperature. The trimmed carrier moves with temperature, because the offset follows the converters' gm while the DAC's unit follows IBIAS, but it stayed at or under -56.9 dBm in every sample at both ends.
+
+The trim inputs are stacked with the enable in their first gate, so in power-down no input level opens a path between the supplies. The power-down current rows in the electrical table are judged with every trim input held high 0.36 V below VDD through 1 kohm. At large codes the DAC adds noise at Y, mostly its reference's noise copied by its mirror: about 0.32 pA/rtHz per unit at 5 MHz against R1's own 5.6 pA/rtHz (a .noise run of the DAC alone at tt, schematic). The macro's output noise at a non-zero CT code has not been run.
+
 ## Electrical characteristics
 
 Every figure is from a transistor simulation, on the core's schematic or on its extracted layout, or from the behavioural model. The other blocks are schematics with estimated wire loads in every run. The corners are tt (1.80 V, 27 C, typical resistors), ss_cold (slow transistors, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (fast transistors, 1.98 V, 85 C, low resistors and capacitors). A range is the spread of the mismatch samples; a single figure is the nominal run.
@@ -136,6 +174,9 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | D | the dip bench (benches/dip.sp) in run E: the detector and the sequencer's transistor netlist, the four dips in turn, 20 mV of ripple at 1 MHz | schematic (the detector and the sequencer's cells) |
 | B | `signoff sim signoff/okavi.toml bias --corner CORNER --samples 0`, and with `--at ibias=22e-6` at ss_cold, 2026-12-20, on the tree of the commit "IBIAS switch in the input diode's drain-to-gate link, tail ramp from the pin, tail-on flag for the sequencer; top bench with a late host bias source; wake measure that may report no READY" | schematic (the bias block alone) |
 | R | `make ripple`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
+| F | `signoff sim signoff/okavi.toml fb_trim trim_dac --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-20, on the tree of the commit "Trim pins CT[6:0] and GT[4:0] on okavi and okavi_analog, ..." | schematic (the feedback network or the DAC alone) |
+| TD | `make trim-drift`, 2026-12-20, on the tree of the commit "Trim pins CT[6:0] and GT[4:0] on okavi and okavi_analog, ...", with the drift table's own runs made again after the fix in the note "Trim drift table read a different part from the trim run" | extracted |
+| X | `signoff sim crossings/okavi_crossings.toml gain gain_trim --samples 0`, 2026-12-20, on the same tree | schematic |
 | model | the model bench in run E, and `make linearity` | Verilog-A model, fitted at each corner from block runs on the extracted core |
 
 The signal path is that of the bias tolerance work in every run: the 100 ohm degeneration and W = 60 quad, R1 at 535 ohm and the longer R1 header. Runs E, P, D and B also have the IBIAS switch in the input diode's drain-to-gate link, the tail-on flag, the eleven-flop sequencer and the supply detector that resets on dips. The other runs were made on the tree of the commit "Supply detector release row on the por bench", before that work, which changed no device of the signal path. Mismatch draws follow the order of the devices in the netlist, so the samples of run E differ from those of runs S and M.
@@ -194,7 +235,7 @@ The gain over temperature at each corner's process, supply and resistors (run T,
 
 ![Gain over temperature](datasheet/gain_temperature.png)
 
-The gain falls by about 0.004 dB per degree, which is the temperature coefficient of the poly resistors. At the two ends where the resistor corner and the temperature both push the same way (ss_cold at 85 C and ff_hot at -40 C) the nominal gain is within 0.04 dB of the window's edges. With the gain's mismatch sigma of about 0.085 dB (eight samples at tt in run M), roughly one part in three at those combinations falls outside -7.5 to -4.5 dB. The macro has no gain trim, so the integrator should budget for this where the radio meets those combinations.
+The gain falls by about 0.004 dB per degree, which is the temperature coefficient of the poly resistors. At the two ends where the resistor corner and the temperature both push the same way (ss_cold at 85 C and ff_hot at -40 C) the nominal gain is within 0.04 dB of the window's edges. With the gain's mismatch sigma of about 0.085 dB (eight samples at tt in run M), roughly one part in three at those combinations falls outside -7.5 to -4.5 dB untrimmed. The gain trim (below) brings every corner and crossing back within 0.2 dB of -6.0 dB at the temperature where it is trimmed, and a part trimmed at 27 C stays within about 0.35 dB of it from -40 to 85 C.
 
 ![Two-tone spectrum, transistors](datasheet/twotone.png)
 
@@ -243,7 +284,7 @@ The sidebands scale with the ripple amplitude (10 mV gave -53.3 dBc at tt in the
 
 ## LO feedthrough
 
-With no baseband input the output carries a line at the LO frequency. Any differential offset at the summing nodes reaches the quad amplified, at about 33 uA of main current per mV, and 39 uA at the LO is already -45 dBm into 100 ohm. Amplifier A's input offset and the replica pair's own offset, copied eight times, are not trimmed. Over 30 mismatch samples the worst part reaches -30.2 to -31.2 dBm, depending on the corner, against the stretch goal of -45 dBm (run M). A nominal part, without mismatch, shows -80.7 dBm at tt (the gain bench's LO line in run T). An integrator who needs the lower figure should plan a DC offset trim at the baseband input, which is not part of this macro.
+With no baseband input the output carries a line at the LO frequency. Any differential offset at the summing nodes reaches the quad amplified, at about 33 uA of main current per mV, and 39 uA at the LO is already -45 dBm into 100 ohm. Untrimmed, amplifier A's input offset and the replica pair's own offset, copied eight times, give the worst of 30 mismatch samples -30.2 to -31.2 dBm, depending on the corner, against the stretch goal of -45 dBm (run M), and the stretch row stays unmet because it judges the untrimmed part. A nominal part, without mismatch, shows about -81 dBm at tt. The carrier trim (above) cancels the offset's part of the line, and the trimmed figures are in the section on the trims.
 
 ## Linearity on the model
 
@@ -273,6 +314,7 @@ The model's spectrum at -26 dBm per tone, from the tt model bench of the CI run 
 | noise figures and spectra | `make noise` (benches/noise.sp at tt, ss_cold and ff_hot) |
 | supply ripple | `make ripple` (benches/ripple.sp at tt, ss_cold and ff_hot), which writes build/ripple/table.md (tools/ripple_table.py) |
 | power-up | `make powerup` (benches/por.sp and benches/powerup.sp at tt, ss_cold and ff_hot, and every power-up state of the sequencer's flops on the RTL), which writes build/powerup/table.md (tools/powerup_table.py) |
+| trims held over temperature | `make trim-drift`, which writes build/trim_drift/table.md (tools/trim_drift.py) |
 | plots in doc/datasheet/ | `make datasheet` (tools/datasheet_plots.py), after `make signoff`, `make noise`, `make gain-temperature` and the model's linearity run |
 
 `make datasheet` reads the sign-off's twotone, top and loop runs at tt, the model's two-tone record and build/linearity/linearity.csv. It stops with an error, and draws none of the missing plots, when any input is missing or unreadable. A single plot can be redrawn with `python3 tools/datasheet_plots.py --only NAME`.
