@@ -280,8 +280,10 @@ on the transistor netlists in ``cells/``.
      - The carrier search runs the gain search first and reads the carrier at the gain code
        it found; the datasheet's procedure sets GT first, and a change of GT voids the CT
        code.
-     - carrier_trimmed over 16 samples at tt, each trimmed at its own gain code (the search
-       chose GT = 0 or 1 there); ``make trim-drift`` holds the codes at -40 and 85 C.
+     - carrier_trimmed over 16 samples at tt, each trimmed at its own gain code: GT = 0 or
+       +1, carrier -80.1 to -65.1 dBm against -67.1 to -34.3 dBm untrimmed (the CI run of the commit "Carrier DAC on one summing node with fingered bits");
+       ``make trim-drift`` holds the codes found at 27 C at -40 and 85 C (-56.9 dBm worst
+       over eight samples, first DAC version).
    * - T-2
      - Two gain runs of 60 to 200 s for each of 13 cases would add 26 to 87 CPU-minutes to
        CI, and the crossings of a process with the opposite resistor corner cannot be set by
@@ -293,8 +295,11 @@ on the transistor netlists in ``cells/``.
        the measured gain moves the code. The resistor-corner crossings run in
        ``make crossings``.
      - tools/cputime.py's table in the CI log, which now counts the command benches' own
-       CPU figure; the crossing table (note "Gain trim search took two full gain runs at
-       every case").
+       CPU figure: the searches took 31.9 CPU-minutes of 291.9 (34.9 with their fault) in the CI run of the commit
+       "Carrier DAC on one summing node with fingered bits", one gain run in every corner
+       case and in 10 of 16 samples; the crossing table (note "Gain trim search took two full
+       gain runs at every case"). The trims' devices made every analog bench about 1.8
+       times longer, which T-2 did not foresee, and CI misses its aim (signoff/pending).
    * - T-4
      - powerdown at ff_hot with a host driving the trim inputs high at 1.62 V on a 1.98 V
        supply: a plain inverter input would see 0.36 V of VSG, up to 6 uA for ten inputs.
@@ -302,8 +307,9 @@ on the transistor netlists in ``cells/``.
      - Every CT and GT input goes first into a NAND with AMPON (or, for the inverted sign
        bit, a NOR with its complement), whose series stack is open in power-down.
      - powerdown_current and powerdown_current_sleeping_filter, with every trim input held
-       high 0.36 V below VDD through 1 kohm; the fb_trim and trim_dac benches read the
-       blocks' own power-down current with their inputs there.
+       high 0.36 V below VDD through 1 kohm: 0.0092 and 0.0095 uA at ff_hot (the CI run of the commit "Carrier DAC on one summing node with fingered bits"); the
+       fb_trim and trim_dac benches read the blocks' own power-down current with their
+       inputs there (1.2 and 0.15 nA at ff_hot).
    * - T-5
      - The plan's first gain trim table gave steps and a range that did not follow from its
        own unit, because the steps are equal in conductance and not in dB.
@@ -319,9 +325,9 @@ on the transistor netlists in ``cells/``.
      - okavi_trim: sign and six bits of units of about 1 uA at Y (8 uA of main current),
        63 units at full code, each unit a finger (nfet W = 1, L = 4) mirrored from
        the tail gate line, so the DAC ramps with the tails and is off in power-down.
-     - the trim_dac bench (unit 0.91 to 1.02 uA and full code 57 to 64 uA over the locked
-       corners, no negative step over 30 samples at tt, schematic); carrier_trimmed over 16
-       samples at tt.
+     - the trim_dac bench (unit 0.91 to 1.01 uA and full code 57 to 64 uA over the locked
+       corners, worst DNL -0.35 LSB over 30 samples at tt, schematic); carrier_trimmed over
+       16 samples at tt, CT codes -18 to +14 (the CI run of the commit "Carrier DAC on one summing node with fingered bits").
    * - R-17
      - A 3.1% unit on four bits left 0.054 dB at the low-gain crossing, and a code chosen
        from the conductance alone misses the main-replica mismatch, which is most of the
@@ -330,6 +336,8 @@ on the transistor netlists in ``cells/``.
      - Five bits with a 1.7% unit, each segment half with its own switch; the gain search
        corrects the conductance's code from a measured gain and runs again when the code
        moves, three gain runs at most.
-     - gain_trimmed at every corner, gain_trimmed_hot_rhigh and gain_trimmed_cold_rlow, the
-       trimmed gain over the carrier row's samples, and loop_phase_margin_trimmed at the
-       codes chosen.
+     - gain_trimmed at every corner (-5.958, -5.979 and -5.974 dB at GT = +1, +7 and -6),
+       gain_trimmed_hot_rhigh (-6.013 dB, +11) and gain_trimmed_cold_rlow (-5.946 dB, -9),
+       the trimmed gain over the carrier row's samples (-6.065 to -5.930 dB), and
+       loop_phase_margin_trimmed at the codes chosen (65.5 degrees or more), all in
+       the CI run of the commit "Carrier DAC on one summing node with fingered bits"; the resistor-corner crossings in ``make crossings`` (-6.081 and -6.060 dB).

@@ -24,57 +24,62 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 ## Results
 
-Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS" (`.ci/run` with HOME unset and CI=true, 2026-12-20): okavi passed spec (32 of 32 items) and faults (4 of 4), and okavi_core passed drc, lvs, pex, spec and its layout fault, with 62 tests passed and no failure in the sequencer's testbench. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
+Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Carrier DAC on one summing node with fingered bits (66 transistors in place of 164), which halves the cost it adds to every analog bench; ..." (`.ci/run` with HOME unset and CI=true, 2026-12-21): okavi passed spec (39 of 39 items) and faults (5 of 5), and okavi_core passed drc, lvs, pex, spec and its layout fault, with 104 tests passed and no failure in the sequencer's testbench. Later commits change only documents and signoff/pending. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
 
 The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other blocks are transistor netlists with estimated wire loads between them. The sequencer is routed by the stock OpenROAD flow. Each row below has up to three sets of figures:
 
-- Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20, on the tree before the supply-dip, tail-flag and IBIAS-switch work. okavi_analog carries only the wiring between blocks, so these runs leave out the core's own wiring (about 140 fF on each gate line and 230 fF on S in the extraction). That work changed no device of the signal path. The bias, detector and dip benches hold no core, so their schematic figures are those of the CI run, and the powerdown and top figures of that column are the earlier tree's.
+- Schematic: the core's transistor netlist as well, from `make schematic` (every bench of signoff/okavi.toml with `signoff sim --schematic`) on 2026-12-20, on the tree before the supply-dip, tail-flag and IBIAS-switch work and before the trims. okavi_analog carries only the wiring between blocks, so these runs leave out the core's own wiring (about 140 fF on each gate line and 230 fF on S in the extraction). That work changed no device of the signal path. The bias, detector and dip benches hold no core, so their schematic figures are those of the CI run, and the powerdown and top figures of that column are the earlier tree's.
 - Extracted: the extracted core, from `make signoff` (`signoff run` of signoff/okavi.toml and signoff/okavi_core.toml) in the CI run above. The sequencer's slacks and violations are those of its routed layout with extracted parasitics, from the seq_flow bench of the same run.
 - Model: the Verilog-A model (model/okavi.va) with its parameters fitted by the model bench at each corner from block runs on the extracted core, in the same run. The model's IM3 at -26 dBm is its im3_m26_dbc.
 
-The circuit is that of the bias tolerance work (100 ohm degeneration, W = 60 quad, R1 at 535 ohm, the longer R1 header), with the IBIAS switch in the input diode's drain-to-gate link, the tail-on flag, the eleven-flop sequencer and the supply detector that resets on dips. The mismatch draws follow the order of the devices in the netlist, so the samples of this run differ from those of the earlier tree (gain -6.16 to -6.06 dB against -6.26 to -6.00 dB at tt), while the nominal figures of the signal path moved by no more than 0.05 dB (op1db at ss_cold), 0.4 mV of saturation margin and 0.3 degrees of phase margin.
+The circuit is that of the bias tolerance work (100 ohm degeneration, W = 60 quad, R1 at 535 ohm, the longer R1 header), with the IBIAS switch in the input diode's drain-to-gate link, the tail-on flag, the eleven-flop sequencer and the supply detector that resets on dips, and now the trims, judged with both codes at zero except in the trimmed rows. R1 is a fixed part and the gain segments, which costs the replica loop about 3 degrees of phase margin (69.5, 65.3 and 73.0 degrees against 72.4, 68.4 and 75.7 before), and the DAC adds off-switch capacitance on Y. The mismatch draws follow the order of the devices in the netlist, so the samples of this run differ from those of the earlier tree (gain -6.16 to -6.06 dB against -6.26 to -6.00 dB at tt), while the nominal figures of the signal path moved by no more than 0.05 dB (op1db at ss_cold), 0.4 mV of saturation margin and 0.3 degrees of phase margin.
 
 Mismatch samples are taken at tt in these runs, so the im3 and gain rows show the range of the eight tt samples at tt and the nominal figure at the other corners. `make mismatch` adds samples at the extreme corners (below).
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | model tt | model ss_cold | model ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| im3 (dBc) | at most -40 | -82.3 to -80.4 | -83.2 | -78.9 | -81.4 to -79.5 | -81.0 | -78.9 | -83.6 | -84.8 | -80.7 | twotone |
-| op1db (dBm) | at least -14 | -8.79 | -8.33 | -9.47 | -8.80 | -8.42 | -9.47 | | | | compression |
-| gain (dB) | -7.5 to -4.5 | -6.17 to -6.00 | -6.96 | -5.05 | -6.16 to -6.06 | -6.96 | -5.05 | -6.11 | -6.97 | -5.06 | gain |
+| im3 (dBc) | at most -40 | -82.3 to -80.4 | -83.2 | -78.9 | -81.6 to -79.6 | -81.0 | -78.9 | -83.6 | -84.8 | -80.7 | twotone |
+| op1db (dBm) | at least -14 | -8.79 | -8.33 | -9.47 | -8.79 | -8.43 | -9.47 | | | | compression |
+| gain (dB) | -7.5 to -4.5 | -6.17 to -6.00 | -6.96 | -5.05 | -6.15 to -6.06 | -6.94 | -5.06 | -6.11 | -6.96 | -5.07 | gain |
 | wake (us) | at most 2.0 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | 1.14 | | | | top |
-| powerdown_current (uA, VDD and the IBIAS source) | at most 2.0, ff_hot | | | 0.0075 | | | 0.0081 | | | | powerdown |
-| active_power (mW) | at most 12, tt | 9.20 | (8.03) | (10.43) | 9.19 | (8.04) | (10.45) | | | | gain |
-| loop_phase_margin (deg) | at least 55 | 70.6 | 66.2 | 74.2 | 72.4 | 68.4 | 75.7 | | | | loop |
+| powerdown_current (uA, VDD and the IBIAS source, trim inputs at VDD - 0.36 V) | at most 2.0, ff_hot | | | 0.0075 | | | 0.0092 | | | | powerdown |
+| active_power (mW) | at most 12, tt | 9.20 | (8.03) | (10.43) | 9.24 | (8.08) | (10.50) | | | | gain |
+| loop_phase_margin (deg) | at least 55 | 70.6 | 66.2 | 74.2 | 69.5 | 65.3 | 73.0 | | | | loop |
 | function_tt (dB) | -7.5 to -4.5, tt | -6.10 | | | -6.10 | | | | | | top |
-| function (dB) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.96 | -5.05 | | | | top |
+| function (dB) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.94 | -5.06 | | | | top |
 | cmfb_phase_margin (deg) | at least 55 | 73.0 | 73.4 | 70.3 | 71.9 | 72.4 | 69.1 | | | | loop |
 | bias_startup (ns) | at most 400 | 145 | 159 | 132 | 145 | 159 | 132 | | | | bias |
-| model_gain (dB, model against its own transistor run) | at most 0.3 | | | | | | | 0.009 | 0.011 | 0.008 | model |
+| model_gain (dB, model against its own transistor run) | at most 0.3 | | | | | | | 0.012 | 0.014 | 0.010 | model |
 | logic_bench (failures) | 0 | 0 | | | 0 | | | | | | seq_bench |
 | logic_reset (unknown outputs) | 0 | 0 | | | 0 | | | | | | seq_bench |
 | logic_setup, logic_hold (ns), logic_routing | slack at least 0, no violation | | | | 1.230, 0.153, 0 (routed) | | | | | | seq_flow |
-| lo_feedthrough (dBm, stretch, worst of 30 samples) | at most -45 | -32.2 | | | -33.2 | | | | | | lo_leak |
-| im3_model_m20 (dBc, stretch) | at most -40 | | | | | | | -71.8 | -74.0 | -69.1 | model |
+| lo_feedthrough (dBm, stretch, worst of 30 samples, untrimmed) | at most -45 | -32.2 | | | -33.5 | | | | | | lo_leak |
+| im3_model_m20 (dBc, stretch) | at most -40 | | | | | | | -71.8 | -74.0 | -69.2 | model |
 
 The project adds rows of its own, for the nominal extreme corners and for cases from the design review, and the drawn core's configuration has the one locked row im3_extracted:
 
 | row | limit | schematic tt | schematic ss_cold | schematic ff_hot | extracted tt | extracted ss_cold | extracted ff_hot | model tt | model ss_cold | model ff_hot | bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.96 | -5.05 | | | | gain |
+| gain_every_corner (dB, nominal) | -7.5 to -4.5 | -6.10 | -6.96 | -5.05 | -6.10 | -6.94 | -5.06 | | | | gain |
 | im3_every_corner (dBc, nominal) | at most -40 | -81.5 | -83.2 | -78.9 | -80.5 | -81.0 | -78.9 | | | | twotone |
 | saturation (mV, least Vds - Vdsat) | at least 0 | 79.1 | 47.9 | 105.3 | 76.2 | 46.2 | 101.6 | | | | twotone |
 | s_follows_vsref (mV, S - VSREF) | -10 to 10 | 0.10 | -0.32 | 0.59 | 0.10 | -0.31 | 0.60 | | | | gain |
-| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.289 | 0.270 | 0.294 | 0.283 | 0.270 | 0.289 | | | | top |
-| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.69 | 0.67 | 0.66 | 0.66 | 0.65 | 0.65 | | | | top |
+| rf_excursion (V from VDD, whole run) | at most 0.3 | 0.289 | 0.270 | 0.294 | 0.283 | 0.271 | 0.289 | | | | top |
+| quad_hold (mV below VDD in the amplifier slot) | at most 50 | 0.69 | 0.67 | 0.66 | 0.66 | 0.64 | 0.64 | | | | top |
 | lo_crossing (V above VDD - 0.35 V) | at least 0 | 0.162 | 0.215 | 0.077 | 0.162 | 0.215 | 0.077 | | | | lodrv |
 | im3_extracted (dBc, okavi_core configuration) | at most -40 | | | | -80.5 | -81.0 | -78.9 | | | | twotone |
-| gain_hot_rhigh (dB, ss_cold process and resistors at 85 C) | -7.5 to -4.5 | | -7.459 | | | -7.468 | | | | | gain |
+| gain_hot_rhigh (dB, ss_cold process and resistors at 85 C) | -7.5 to -4.5 | | -7.459 | | | -7.466 | | | | | gain |
 | saturation_low_supply_hot (mV, 1.62 V and 85 C, IBIAS 20 uA / 22 uA) | at least 0 | | 66.3 / 29.0 | 71.3 / 43.6 | | 67.3 / 29.4 | 69.2 / 41.5 | | | | twotone |
 | op1db_low_bias (dBm, IBIAS 18 uA) | at least -14 | (-9.77) | (-9.16) | -10.35 | (-9.79) | (-9.36) | -10.35 | | | | compression |
-| powerdown_current_sleeping_filter (uA, baseband pins at 0 V) | at most 2.0, ff_hot | | | 0.0076 | | | 0.0082 | | | | powerdown |
+| powerdown_current_sleeping_filter (uA, baseband pins at 0 V) | at most 2.0, ff_hot | | | 0.0076 | | | 0.0095 | | | | powerdown |
 | por_release (V, supply detector on a 10 us ramp) | at most 1.45 | | 1.248 | | | 1.248 | | | | | por |
 | por_dip (sequencer flops set at the release after four supply dips) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | | | | dip |
-| model_gain_window (dB) | -7.5 to -4.5 | | | | | | | -6.11 | -6.97 | -5.06 | model |
+| model_gain_window (dB) | -7.5 to -4.5 | | | | | | | -6.11 | -6.96 | -5.07 | model |
+| gain_trimmed (dB, after the gain search; GT chosen) | -6.2 to -5.8 | | | | -5.958 (+1) | -5.979 (+7) | -5.974 (-6) | | | | gain_trim |
+| gain_trimmed_hot_rhigh, gain_trimmed_cold_rlow (dB, ss_cold at 85 C, ff_hot at -40 C) | -6.2 to -5.8 | | | | | -6.013 (+11) | -5.946 (-9) | | | | gain_trim |
+| loop_phase_margin_trimmed (deg, at the chosen GT; the two crossings) | at least 55 | | | | 70.1 | 69.3; 75.0 | 69.7; 65.5 | | | | gain_trim |
+| carrier_trimmed (dBm, 16 samples at tt, each at its own GT) | at most -55 | | | | -80.1 to -65.1 | | | | | | carrier_trim |
+| gain_trimmed_samples (dB, stretch, the carrier row's samples) | -6.2 to -5.8 | | | | -6.065 to -5.930 | | | | | | carrier_trim |
 | logic_drc (KLayout errors in the sequencer's GDS) | 0 | | | | 0 (routed) | | | | | | seq_flow |
 
 Figures in parentheses are printed for information at corners where the row is not judged. op1db_low_bias is judged at ff_hot, where the 1 dB point is lowest, and por_release at ss_cold, where the detector's threshold is highest; the other corners' figures of op1db_low_bias come from `make schematic` and from the first CI run of the bias tolerance work. The supply detector's benches hold no core, so their figures are the same in both columns. por_dip runs the detector and the sequencer's transistor netlist through dips to 0 V and 0.4 V with 50 ns and 200 ns edges, each 0.5 us at the bottom, and READY came again 1.11 to 1.15 us after each release.
@@ -97,7 +102,7 @@ The gain keeps 0.37 dB to -7.5 dB at ss_cold and 0.45 dB to -4.5 dB at ff_hot ov
 
 The benches print more than the rows hold. At tt on the extracted core the replica loop has 21.8 dB of gain at 6 MHz and crosses unity at 72 MHz, the common-mode loop crosses at 15 MHz, and READY rises 1.14 us after EN at every corner. At the 1 dB drive the converter drains are 52 mV into triode at tt and 147 mV at ss_cold (drain_margin_mv, extracted), which is what compresses the output. The RF pins sit about 0.25 V below VDD in operation because 2 mA flows through each choke's 126 ohm, so most of rf_excursion is DC drop.
 
-At the crossings between the locked corners ("Okavi at the crossing corners" in doc/, `make crossings`) every block works and every row is met on the schematic. The gain has no room left there: -4.502 dB with the resistors low at -40 C on slow transistors and -7.497 dB with them high at 85 C on fast transistors. The sheet resistance's spread with its temperature coefficient is as wide as the window (the note "Gain window filled by the resistor spread at the crossings"), so half the parts would miss it at those crossings over mismatch, and the case is listed in signoff/pending.
+At the crossings between the locked corners ("Okavi at the crossing corners" in doc/, `make crossings` on the tree before the trims) every block works and every row is met on the schematic. The gain has no room left there untrimmed. With the gain trim's segments at GT = 0 it is -4.482 dB with the resistors low at -40 C on slow transistors and -7.516 dB with them high at 85 C on fast transistors, just outside the window (`signoff sim crossings/okavi_crossings.toml gain gain_trim --samples 0`, schematic). The sheet resistance's spread with its temperature coefficient is as wide as the window (the note "Gain window filled by the resistor spread at the crossings"), so the case is listed in signoff/pending. The gain search of the same run brings them to -6.081 and -6.060 dB, and every one of the eight crossings to within 0.09 dB of -6.0 dB, with the loop's phase margin at 61.5 degrees or more at the codes chosen (schematic core). `make crossings` now runs the gain search at each crossing as well.
 
 ## Bias current, power-down, supply and power-up
 
@@ -111,7 +116,7 @@ A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 
 
 ## CI time
 
-The clean-clone CI run named under Results (`.ci/run` with HOME unset and CI=true, nothing else running on the eight-core host) took 23.0 minutes of wall time and 129.4 CPU-minutes of user time (`times`), with the model bench, its fault and the sequencer's flow included. Its ngspice runs add up to 111.6 minutes of analysis time over 88 runs (tools/cputime.py, which reads the plain decks' logs and not the model and flow command benches). The dip bench added by this work is 25.2 of them, and its ss_cold run (8.8 minutes) is the longest run. The host was the slow kind seen before: its two-tone runs took 142 to 166 s against 61 to 71 s on the host of the earlier records, where the tree before this work took 53 CPU-minutes. The aim of 100 CPU-minutes is therefore missed on this host, and signoff/pending says so with these figures. A two-core host as slow as this one would need about 65 minutes for the parallel part, inside CI's 120 minutes. The note "CI time of the okavi configuration" has the run-by-run figures.
+The clean-clone CI run named under Results (`.ci/run` with HOME unset and CI=true, nothing else running on the eight-core host) took 50.4 minutes of wall time and 285.7 CPU-minutes of user time (`times`). tools/cputime.py, which now adds the command benches' own CPU figure (the model bench, the trim searches) to the decks' analysis time, printed 291.9 minutes over 118 runs, the longest the top bench at ff_hot with 10.6 minutes. The run before the trims took 129.4 CPU-minutes. The trims added 98 transistors to okavi_analog, which made every run of it about 1.8 times longer, because ngspice's time there goes into evaluating transistors (the two-tone runs took 317 to 375 s against 142 to 166 s), and their searches add 31.9 minutes of their own (34.9 with their fault). The aim of 100 CPU-minutes is missed, and a two-core host would need more than the 120 minutes that CI has there unless its runs are much less slowed than here by sharing the host, so signoff/pending keeps ci_time with these figures. The notes "CI time of the okavi configuration" and "Carrier DAC doubled the analog benches' time" have the run-by-run figures.
 
 ## Ports
 
@@ -176,4 +181,4 @@ Run the tests (measurement code and the sequencer's testbench):
 
 ## Open items
 
-signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -33.2 dBm at tt in the CI run, -30.9 dBm with the earlier tree's draws), because amplifier A's offset and the replica's own offset reach the quad untrimmed, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The gain at the crossings where the resistor corner meets the opposite temperature is inside its window by 0.003 dB on the schematic, which leaves no room for mismatch there (the note "Gain window filled by the resistor spread at the crossings"). Supply dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught by the supply detector (the note "Supply detector reach at ss_cold"). The supply detector (okavi_por) is a schematic like the other undrawn blocks. The CI time misses its aim of 100 CPU-minutes on this host (above).
+signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -33.5 dBm at tt in the CI run, -30.9 dBm with the earlier tree's draws), because amplifier A's offset and the replica's own offset reach the quad untrimmed, while the carrier trim brings 16 samples to -65.1 dBm or under, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The untrimmed gain at the crossings where the resistor corner meets the opposite temperature is 0.016 to 0.018 dB outside its window on the schematic, and within 0.09 dB of -6.0 dB after the gain search (the note "Gain window filled by the resistor spread at the crossings"). Supply dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught by the supply detector (the note "Supply detector reach at ss_cold"). The supply detector (okavi_por) is a schematic like the other undrawn blocks. The CI time misses its aim of 100 CPU-minutes and puts the two-core limit at risk (above). The trimmed carrier and gain rows are met; the carrier DAC's noise at large codes has not been run at the output (the block document of okavi_trim).

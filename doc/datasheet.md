@@ -136,11 +136,25 @@ The gain must be trimmed first. The carrier that the DAC cancels is partly ampli
 
 The searches run this procedure on the transistors at each corner and mismatch sample (tools/trim_bench.py, with the arithmetic in tools/trim.py). In the table below the gain is trimmed at each corner and crossing, and the carrier over 16 mismatch samples at tt, each at its own gain code (run E).
 
-TABLE_TRIMMED
+| figure | bar | corner | untrimmed | GT | trimmed |
+|---|---|---|---|---|---|
+| gain (dB) | -6.2 to -5.8 | tt | -6.10 | +1 | -5.958 |
+| | | ss_cold | -6.94 | +7 | -5.979 |
+| | | ff_hot | -5.06 | -6 | -5.974 |
+| | | ss_cold at 85 C | -7.47 | +11 | -6.013 |
+| | | ff_hot at -40 C | | -9 | -5.946 |
+| | | tt, 16 samples | -6.15 to -6.06 (8 samples) | 0 or +1 | -6.065 to -5.930 |
+| replica loop phase margin at the gain code (deg) | at least 55 | tt, ss_cold, ff_hot | 69.5, 65.3, 73.0 | | 70.1, 69.3, 69.7 |
+| | | ss_cold at 85 C, ff_hot at -40 C | | | 75.0, 65.5 |
+| carrier at the LO frequency (dBm), no input | at most -55 | tt, 16 samples | -67.1 to -34.3 | | -80.1 to -65.1 |
 
-The DAC cannot remove the part of the carrier that is in quadrature with the offset's (LO coupling through the quad's gate-drain capacitance and the mismatch of its drain nodes), so that part sets the floor of the trimmed carrier. In run E the line of each sample passed within FLOOR dBm of zero.
+Untrimmed figures are from the gain, top, loop and lo_leak runs of the same CI run, except that the LO feedthrough row there has its own 30 samples and the untrimmed carrier here is the carrier search's reading at CT = 0 for the same 16 samples. The carrier's CT codes over the samples ran from -18 to +14, and the gain search took one gain run in 10 of the 16 samples and two in the others. A part whose carrier is already small keeps CT = 0, and a rounded code leaves up to half a unit, about 4 uA of main current or -65 dBm, which is where the worst trimmed samples sit.
 
-A code found at 27 C drifts over temperature, because the resistors' temperature coefficient moves the gain and the offset follows the converters' gm while the DAC unit follows IBIAS. `make trim-drift` trims at 27 C, eight samples for the carrier at tt and the gain at each locked process corner, and holds the codes at -40 C and 85 C (run TD, extracted core):
+At the crossings of a process with the opposite resistor corner, which `at` cannot set, the untrimmed gain is -4.482 dB at ss, 1.62 V, -40 C with low resistors and -7.516 dB at ff, 1.98 V, 85 C with high resistors, just outside the window, and the gain search brings them to -6.081 and -6.060 dB (GT = -10 and +11, run X, schematic core).
+
+The DAC cannot remove the part of the carrier that is in quadrature with the offset's (LO coupling through the quad's gate-drain capacitance and the mismatch of its drain nodes), so that part sets the floor of the trimmed carrier. In run E the line of each sample passed within -79.6 to -82.9 dBm of zero, so the trimmed figures are set by the rounding of the code rather than by that part.
+
+A code found at 27 C drifts over temperature, because the resistors' temperature coefficient moves the gain and the offset follows the converters' gm while the DAC unit follows IBIAS. `make trim-drift` trims at 27 C, eight samples for the carrier at tt and the gain at each locked process corner, and holds the codes at -40 C and 85 C (run TD, extracted core). Run TD was made with the first version of the DAC, which had the same unit, range and matching as the present one but switched each bit to its side on its own (block document of okavi_trim), so its carrier figures are those of that version:
 
 | trimmed at 27 C | GT | CT | gain at -40, 27, 85 C (dB) | carrier at -40, 27, 85 C (dBm) |
 |---|---|---|---|---|
@@ -166,7 +180,7 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | run | what was run | core |
 |---|---|---|
 | S | `make schematic`, every bench with `signoff sim --schematic`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | schematic, without the core's own wiring |
-| E | `make signoff` in the clean-clone CI run of the commit "Bias bench: a missing tail-flag edge is a note, so a bias that fails to start still gives start_ns; datasheet power-up section with the dips and a late or missing IBIAS", 2026-12-20, eight mismatch samples at tt for IM3 and gain, 30 for LO feedthrough | extracted |
+| E | `make signoff` in the clean-clone CI run of the commit "Carrier DAC on one summing node with fingered bits (66 transistors in place of 164), ...", 2026-12-21, eight mismatch samples at tt for IM3 and gain, 30 for LO feedthrough, 16 for the trimmed carrier | extracted |
 | M | `make mismatch`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench", eight samples for gain, two-tone and loop, 30 for LO feedthrough, at every corner | extracted |
 | T | `make gain-temperature`, 2026-12-20 | extracted |
 | N | `make noise`, 2026-12-20 | extracted |
@@ -174,56 +188,56 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | D | the dip bench (benches/dip.sp) in run E: the detector and the sequencer's transistor netlist, the four dips in turn, 20 mV of ripple at 1 MHz | schematic (the detector and the sequencer's cells) |
 | B | `signoff sim signoff/okavi.toml bias --corner CORNER --samples 0`, and with `--at ibias=22e-6` at ss_cold, 2026-12-20, on the tree of the commit "IBIAS switch in the input diode's drain-to-gate link, tail ramp from the pin, tail-on flag for the sequencer; top bench with a late host bias source; wake measure that may report no READY" | schematic (the bias block alone) |
 | R | `make ripple`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
-| F | `signoff sim signoff/okavi.toml fb_trim trim_dac --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-20, on the tree of the commit "Trim pins CT[6:0] and GT[4:0] on okavi and okavi_analog, ..." | schematic (the feedback network or the DAC alone) |
-| TD | `make trim-drift`, 2026-12-20, on the tree of the commit "Trim pins CT[6:0] and GT[4:0] on okavi and okavi_analog, ...", with the drift table's own runs made again after the fix in the note "Trim drift table read a different part from the trim run" | extracted |
+| F | `signoff sim signoff/okavi.toml fb_trim trim_dac --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-20, on the tree of the commit "Carrier DAC on one summing node with fingered bits ..." | schematic (the feedback network or the DAC alone) |
+| TD | `make trim-drift`, 2026-12-20, on the tree of the commit "Trim pins CT[6:0] and GT[4:0] on okavi and okavi_analog, ..." (the first version of the DAC), with the drift table's own runs made again after the fix in the note "Trim drift table read a different part from the trim run" | extracted |
 | X | `signoff sim crossings/okavi_crossings.toml gain gain_trim --samples 0`, 2026-12-20, on the same tree | schematic |
 | model | the model bench in run E, and `make linearity` | Verilog-A model, fitted at each corner from block runs on the extracted core |
 
-The signal path is that of the bias tolerance work in every run: the 100 ohm degeneration and W = 60 quad, R1 at 535 ohm and the longer R1 header. Runs E, P, D and B also have the IBIAS switch in the input diode's drain-to-gate link, the tail-on flag, the eleven-flop sequencer and the supply detector that resets on dips. The other runs were made on the tree of the commit "Supply detector release row on the por bench", before that work, which changed no device of the signal path. Mismatch draws follow the order of the devices in the netlist, so the samples of run E differ from those of runs S and M.
+The signal path is that of the bias tolerance work in every run: the 100 ohm degeneration and W = 60 quad, R1 at 535 ohm and the longer R1 header. Runs E, P, D and B also have the IBIAS switch in the input diode's drain-to-gate link, the tail-on flag, the eleven-flop sequencer and the supply detector that resets on dips. Run E also has the trims, judged with both codes at zero: R1 is a fixed part and the gain segments, which costs the replica loop about 3 degrees of phase margin, and the DAC hangs off-switch capacitance on Y. The other figures of run E moved by no more than 0.03 dB against the earlier CI run of the tree before the trims, except where the mismatch draws moved with the added devices. The other runs were made on the tree of the commit "Supply detector release row on the por bench", before that work, which changed no device of the signal path. Mismatch draws follow the order of the devices in the netlist, so the samples of run E differ from those of runs S and M.
 
 | parameter | limit | corner | schematic (S) | extracted (E) | extracted, mismatch (M) | model |
 |---|---|---|---|---|---|---|
-| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.17 to -6.00 | -6.10; -6.16 to -6.06 | -6.26 to -6.00 | -6.11 |
-| | | ss_cold | -6.96 | -6.96 | -7.13 to -6.85 | -6.97 |
-| | | ff_hot | -5.05 | -5.05 | -5.19 to -4.95 | -5.06 |
-| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -81.5; -82.3 to -80.4 | -80.5; -81.4 to -79.5 | -81.5 to -79.8 | -83.6 |
+| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.17 to -6.00 | -6.10; -6.15 to -6.06 | -6.26 to -6.00 | -6.11 |
+| | | ss_cold | -6.96 | -6.94 | -7.13 to -6.85 | -6.96 |
+| | | ff_hot | -5.05 | -5.06 | -5.19 to -4.95 | -5.07 |
+| two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -81.5; -82.3 to -80.4 | -80.5; -81.6 to -79.6 | -81.5 to -79.8 | -83.6 |
 | | | ss_cold | -83.2 | -81.0 | -81.9 to -80.1 | -84.8 |
 | | | ff_hot | -78.9 | -78.9 | -79.7 to -78.2 | -80.7 |
-| output 1 dB compression (dBm), single tone | at least -14 | tt | -8.79 | -8.80 | | |
-| | | ss_cold | -8.33 | -8.42 | | |
+| output 1 dB compression (dBm), single tone | at least -14 | tt | -8.79 | -8.79 | | |
+| | | ss_cold | -8.33 | -8.43 | | |
 | | | ff_hot | -9.47 | -9.47 | | |
 | the same with IBIAS at 18 uA (dBm) | at least -14 | tt | -9.77 | -9.79 | | |
 | | | ss_cold | -9.16 | -9.36 | | |
 | | | ff_hot | -10.35 | -10.35 | | |
 | enable to output within 0.5 dB (us) | at most 2.0 | every corner | 1.14 | 1.14 | | |
 | gain after READY, whole circuit (dB) | -7.5 to -4.5 | tt | -6.10 | -6.10 | | |
-| | | ss_cold | -6.96 | -6.96 | | |
-| | | ff_hot | -5.05 | -5.05 | | |
-| power-down current of VDD and the IBIAS source (uA), baseband pins at VDD/2 | at most 2.0 at ff_hot | ff_hot | 0.0075 | 0.0081 | | |
-| the same with the baseband pins at 0 V (uA) | at most 2.0 at ff_hot | ff_hot | 0.0076 | 0.0082 | | |
-| active power (mW), LO running, -26 dBm tone | at most 12 at tt | tt | 9.20 | 9.19 | | |
-| | | ss_cold | 8.03 | 8.04 | | |
-| | | ff_hot | 10.43 | 10.45 | | |
-| replica loop phase margin (deg) | at least 55 | tt | 70.6 | 72.4 | 71.6 to 73.4 | |
-| | | ss_cold | 66.2 | 68.4 | 67.0 to 69.9 | |
-| | | ff_hot | 74.2 | 75.7 | 75.0 to 76.4 | |
+| | | ss_cold | -6.96 | -6.94 | | |
+| | | ff_hot | -5.05 | -5.06 | | |
+| power-down current of VDD and the IBIAS source (uA), baseband pins at VDD/2, trim inputs high at VDD - 0.36 V | at most 2.0 at ff_hot | ff_hot | 0.0075 | 0.0092 | | |
+| the same with the baseband pins at 0 V (uA) | at most 2.0 at ff_hot | ff_hot | 0.0076 | 0.0095 | | |
+| active power (mW), LO running, -26 dBm tone | at most 12 at tt | tt | 9.20 | 9.24 | | |
+| | | ss_cold | 8.03 | 8.08 | | |
+| | | ff_hot | 10.43 | 10.50 | | |
+| replica loop phase margin (deg) | at least 55 | tt | 70.6 | 69.5 | 71.6 to 73.4 | |
+| | | ss_cold | 66.2 | 65.3 | 67.0 to 69.9 | |
+| | | ff_hot | 74.2 | 73.0 | 75.0 to 76.4 | |
 | common-mode loop phase margin (deg) | at least 55 | tt | 73.0 | 71.9 | 70.3 to 72.7 | |
 | | | ss_cold | 73.4 | 72.4 | 69.4 to 74.3 | |
 | | | ff_hot | 70.3 | 69.1 | 67.9 to 69.6 | |
 | bias start-up (ns) | at most 400 | tt | 144 | 145 | | |
 | | | ss_cold | 158 | 159 | | |
 | | | ff_hot | 131 | 132 | | |
-| model against transistors, conversion gain (dB) | at most 0.3 | tt | | | | 0.009 |
-| | | ss_cold | | | | 0.011 |
-| | | ff_hot | | | | 0.008 |
-| LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -33.2 (worst of 30) | -78.7 to -30.9 | |
+| model against transistors, conversion gain (dB) | at most 0.3 | tt | | | | 0.012 |
+| | | ss_cold | | | | 0.014 |
+| | | ff_hot | | | | 0.010 |
+| LO feedthrough (dBm), no input, untrimmed (stretch) | at most -45 | tt | -32.2 (worst of 30) | -33.5 (worst of 30) | -78.7 to -30.9 | |
 | | | ss_cold | | | -81.2 to -31.2 | |
 | | | ff_hot | | | -72.0 to -30.2 | |
 | IM3 at -20 dBm per tone (dBc, stretch) | at most -40 | tt | | | | -71.8 |
 | | | ss_cold | | | | -74.0 |
-| | | ff_hot | | | | -69.1 |
+| | | ff_hot | | | | -69.2 |
 
-The active power limit applies at tt; the other corners are given for information. Power-down current is judged at ff_hot, where leakage is highest, and counts the current that the IBIAS source delivers into its pin as well as that of VDD.
+The active power limit applies at tt; the other corners are given for information. CI judges the 1 dB point at 18 uA at ff_hot only, so its tt and ss_cold figures in the extracted column are those of the CI run of the tree before the trims. Power-down current is judged at ff_hot, where leakage is highest, and counts the current that the IBIAS source delivers into its pin as well as that of VDD.
 
 The gain over temperature at each corner's process, supply and resistors (run T, extracted core, nominal):
 

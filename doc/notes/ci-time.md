@@ -105,3 +105,23 @@ This work adds the dip bench at three corners (the detector with the sequencer's
 The host was the slow one again. The two-tone runs took 142 to 166 s each, against 61 to 71 s in the record of the model and flow work, and the tree of the commit "README: which run the CI time figures come from", which printed 53 CPU-minutes on an idle machine elsewhere, printed 103.8 to 124.6 on this kind of host. So this run misses the aim of 100 CPU-minutes here, and on a host of the faster kind it would come to roughly 60. A two-core host as slow as this one would need about 129 / 2, or 65 minutes, for the parallel part, plus the flow, DRC and tests, inside the 120 minutes that CI has. signoff/pending keeps ci_time with these figures.
 
 Part of the slowness is the eight parallel runs sharing the host. The ss_cold dip deck of that CI run, rerun alone on the idle host with five more nodes saved, took 295 s of analysis time against 531 s in the CI run.
+
+## With the trims
+
+The trims add the gain search at three corners and two crossings, the carrier search over 16 samples at tt, and a fault on the gain search at three corners. tools/cputime.py now also reads the `cpu_s` figure that a command bench prints in its command.log, so the model bench and the trim searches count as well, where before only the decks' run.log files did.
+
+The first clean-clone CI run of the trims (commit "Trim drift table runs with signoff's ngspice settings; ...") failed: every run of okavi_analog took about 2.7 times as long as before, and the top bench at tt passed its 15 minute time-out. The first carrier DAC had 164 transistors, and the note "Carrier DAC doubled the analog benches' time" has the cause and the fix. The CI run of the commit "Carrier DAC on one summing node with fingered bits (66 transistors in place of 164), ..." (`.ci/run` with HOME unset and CI=true, nothing else running on the eight-core host, 2026-12-21) ended SIGNOFF PASS for both configurations and took 285.7 CPU-minutes of user time in 50.4 minutes of wall time. tools/cputime.py printed 291.9 minutes over 118 runs:
+
+| bench | minutes |
+|---|---|
+| twotone (15 runs in okavi, 3 in okavi_core) | 86.1 + 16.3 |
+| top (3 runs) | 30.9 |
+| dip (3 runs) | 30.2 |
+| model and its fault (6 runs) | 30.6 |
+| carrier_trim (16 samples) | 26.7 |
+| gain and its fault (15 runs) | 30.0 |
+| compression (4 runs) | 21.0 |
+| gain_trim and its fault (8 runs) | 8.2 |
+| powerdown, lo_leak and the rest | 11.9 |
+
+The top bench's time-out is now 30 minutes, because its runs took 10 to 11 minutes each here and a loaded host took over 15 with the first DAC. The trims' devices cost about 1.8 times on every bench of okavi_analog, which is most of the rise from 129.4 CPU-minutes, and the searches add 34.9 minutes with their fault. A two-core host would need 143 minutes at these figures, more than CI's 120, but eight runs sharing this host slow each one down (the ss_cold dip run took 295 s alone against 531 s in the earlier CI run), so the two-core figure is not known. The ways to bring it down are fewer transistors in the analog benches (the DAC's static logic and the trim switches), fewer runs where a row allows it, and the faster host of the earlier records.
