@@ -2,6 +2,7 @@
 """Okavi trim searches at the run's corner and sample: the gain code, then the carrier code at it."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -16,10 +17,10 @@ from model_bench import BenchError, CONTROL_START, ngspice  # noqa: E402
 LO = 200e6
 
 # a DAC unit of about 1 uA at Y is 8 uA of main current, (4/pi) 50 ohm times that at the pins
-UNIT_PEAK = 4 / 3.141592653589793 * 50.0 * 8e-6
+UNIT_PEAK = 4 / math.pi * 50.0 * 8e-6
 
 # Gain runs measure as the gain bench over a window from 50 ns, which read the same gain
-# within 0.001 dB at a 50 ps step limit for a little over half the time.
+# within 0.001 dB at a 50 ps step limit in about 60% of the time.
 GAIN_ANALYSIS = "tran 10p 250n 0 50p"
 GAIN_START = 50e-9
 CARRIER_ANALYSIS = "tran 10p 40n 0 100p"
