@@ -9,10 +9,10 @@
 
 * en_high = 0 is EN from a host register that resets low, raised two REF periods after the
 * ramp and 10.7 ns after a REF edge, as in the top bench. en_high = 1 is EN tied to VDD, and
-* its run ends sooner, because READY comes about 1.15 us after the detector lets go in the ramp.
+* its run ends sooner, because on this ramp READY comes about 1.15 us after the detector lets go.
 * The 1 us ramp is a load switch closing onto the radio's charged rail, the fastest supply an
 * integrator will give the macro and the hardest on the chokes. A regulator's soft start is
-* slower, which the flops see as the same rise, since they settle within nanoseconds.
+* slower, and at ss_cold a 10 us ramp delays the amplifier step (tstop must then cover the ramp).
 .param en_high=0
 .param tramp=1u
 .param ton=1.112u

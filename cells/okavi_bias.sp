@@ -4,7 +4,7 @@
 * Every PMOS in the logic has L = 0.35 because a 0.15 um pfet_01v8 leaks about
 * 50 nA/um at ff_hot, which alone would break the 0.1 uA power-down budget.
 
-* AMP_EN buffer
+* AMP_EN buffer, whose output amp_en is the port itself (names ignore case), so it latches AMP_EN
 XI1P amp_en_n AMP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic
 XI1N amp_en_n AMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ logic
 XI2P amp_en amp_en_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic

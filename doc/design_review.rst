@@ -272,6 +272,12 @@ on the transistor netlists in ``cells/``.
      - The bias bench prints the pin voltage: 0.838 V at ss_cold with 22 uA at 1.62 V, 0.79 V
        at tt and 0.76 V at ff_hot. powerdown_current (pin 0.08 pA at ff_hot), bias_startup
        (145, 159 and 132 ns) and wake with the pin starting at VDD.
+   * - Slow supply ramp
+     - EN tied high, 10 us ramp at ss_cold: the AMP_EN buffer in okavi_bias latches the port
+       until VDD reaches 1.55 V.
+     - minor
+     - None to the circuit (signoff/pending).
+     - A whole-macro deck, not kept.
    * - T-1 (review of the trim plan)
      - tt with the resistors high: a carrier nulled at GT = 0 and then used at GT = +5 gains
        about 20 uA of main current (-50.9 dBm), because the gain code scales the part of the

@@ -24,7 +24,7 @@ Both resistors are res_high_po, so the gain moves only with their sheet resistan
 
 ## Results
 
-Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Carrier DAC on one summing node with fingered bits (66 transistors in place of 164), which halves the cost it adds to every analog bench; ..." (`.ci/run` with HOME unset and CI=true, 2026-12-21): okavi passed spec (39 of 39 items) and faults (5 of 5), and okavi_core passed drc, lvs, pex, spec and its layout fault, with 104 tests passed and no failure in the sequencer's testbench. Later commits change only documents and signoff/pending. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
+Both configurations end SIGNOFF PASS in the clean-clone CI run of the commit "Carrier DAC on one summing node with fingered bits (66 transistors in place of 164), which halves the cost it adds to every analog bench; ..." (`.ci/run` with HOME unset and CI=true, 2026-12-21): okavi passed spec (39 of 39 items) and faults (5 of 5), and okavi_core passed drc, lvs, pex, spec and its layout fault, with 104 tests passed and no failure in the sequencer's testbench. Later commits change only documents, comments, signoff/pending and one constant of tools/trim_bench.py, written as math.pi with the same value. signoff's tables say "met on the schematic" for every row of the okavi configuration, because kind models names no extraction, but each run there simulates the extracted core from the run's cells.spice.
 
 The core (okavi_core) is drawn by tools/core_layout.py, checked by Magic, KLayout and netgen, and extracted. The other blocks are transistor netlists with estimated wire loads between them. The sequencer is routed by the stock OpenROAD flow. Each row below has up to three sets of figures:
 
@@ -112,7 +112,7 @@ Over the bias tolerance every transistor of the signal path stays saturated at 1
 
 Ripple on VDD reaches the output mainly as phase modulation from the LO driver, whose delay falls as VDD rises. With 20 mV peak at 1 MHz the ripple sidebands around the wanted tone are -47.1 dBc at tt, -38.3 dBc at ss_cold and -53.3 dBc at ff_hot, of which the AM part is -78.8 to -83.3 dBc (extracted core, `make ripple`, the note "Supply ripple reaches the sideband as LO phase modulation").
 
-A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 1.01 to 1.25 V over the corners on a 10 us ramp, and again after every supply dip that it sees. It keeps a copy of the supply on a capacitor with a time constant of 0.3 to 0.55 us, raises a dip flag when VDD falls about one PMOS threshold below that copy, and releases the sequencer only after a timer has run once VDD is back. So a dip to 0 V or 0.4 V with 50 ns or 200 ns edges resets every flop, and the sequence runs again (READY 1.11 to 1.15 us after the release, the dip bench at every corner). Dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught and stand in signoff/pending (the note "Supply detector reach at ss_cold"). EN may be tied high or driven from a host register, and no order between VDD, IBIAS and EN is needed, because READY also waits for the tails to carry their current. With EN tied high, READY rises about 1.15 us after the detector releases. READY tells the host that the sequence has run and the output is valid, not that VDD is in range, so with a supply that ramps more slowly than about 0.6 V/us the host should also wait for its own supply-good signal (`make powerup`, the note "Sequencer stuck with READY high after power-up with EN tied high").
+A supply detector (okavi_por) holds the sequencer in reset until VDD has passed 1.01 to 1.25 V over the corners on a 10 us ramp, and again after every supply dip that it sees. It keeps a copy of the supply on a capacitor with a time constant of 0.3 to 0.55 us, raises a dip flag when VDD falls about one PMOS threshold below that copy, and releases the sequencer only after a timer has run once VDD is back. So a dip to 0 V or 0.4 V with 50 ns or 200 ns edges resets every flop, and the sequence runs again (READY 1.11 to 1.15 us after the release, the dip bench at every corner). Dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught and stand in signoff/pending (the note "Supply detector reach at ss_cold"). EN may be tied high or driven from a host register, and no order between VDD, IBIAS and EN is needed, because READY also waits for the tails to carry their current. With EN tied high and a supply ramp of 1 us or faster, READY rises about 1.15 us after the detector releases. A 10 us ramp fails to give the normal sequence at ss_cold, because the amplifier step waits until VDD is close to the bottom of its range, so READY comes later (the datasheet's power-up section). READY tells the host that the sequence has run and the output is valid, not that VDD is in range, so with a supply that ramps more slowly than about 0.6 V/us the host should also wait for its own supply-good signal (`make powerup`, the note "Sequencer stuck with READY high after power-up with EN tied high").
 
 ## CI time
 
@@ -181,4 +181,4 @@ Run the tests (measurement code and the sequencer's testbench):
 
 ## Open items
 
-signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -33.5 dBm at tt in the CI run, -30.9 dBm with the earlier tree's draws), because amplifier A's offset and the replica's own offset reach the quad untrimmed, while the carrier trim brings 16 samples to -65.1 dBm or under, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The untrimmed gain at the crossings where the resistor corner meets the opposite temperature is 0.016 to 0.018 dB outside its window on the schematic, and within 0.09 dB of -6.0 dB after the gain search (the note "Gain window filled by the resistor spread at the crossings"). Supply dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught by the supply detector (the note "Supply detector reach at ss_cold"). The supply detector (okavi_por) is a schematic like the other undrawn blocks. The CI time misses its aim of 100 CPU-minutes and puts the two-core limit at risk (above). The trimmed carrier and gain rows are met; the carrier DAC's noise at large codes has not been run at the output (the block document of okavi_trim).
+signoff/pending lists what is not met, with its reason. No row of either configuration is open. Two stretch rows are printed and gate nothing: the untrimmed LO feedthrough misses -45 dBm (worst of 30 samples -33.5 dBm at tt in the CI run, -30.9 dBm with the earlier tree's draws), because amplifier A's offset and the replica's own offset reach the quad untrimmed, while the carrier trim brings 16 samples to -65.1 dBm or under, and IM3 at -20 dBm per tone on the model is met (-69.1 dBc at worst). The untrimmed gain at the crossings where the resistor corner meets the opposite temperature is 0.016 to 0.018 dB outside its window on the schematic, and within 0.09 dB of -6.0 dB after the gain search (the note "Gain window filled by the resistor spread at the crossings"). Supply dips to 0.7 to 0.8 V with 50 ns edges at ss_cold are not caught by the supply detector (the note "Supply detector reach at ss_cold"). On a 10 us supply ramp at ss_cold the bias block's own AMP_EN buffer holds the AMP_EN net low until VDD is near 1.55 V, which delays the amplifier step and READY (signoff/pending). The supply detector (okavi_por) is a schematic like the other undrawn blocks. The CI time misses its aim of 100 CPU-minutes and puts the two-core limit at risk (above). The trimmed carrier and gain rows are met; the carrier DAC's noise at large codes has not been run at the output (the block document of okavi_trim).

@@ -39,7 +39,7 @@ The drawn core holds the nine units in a 3 by 3 array with the replica in the mi
 
 | pin | direction | description |
 |---|---|---|
-| BBP, BBN | analog in | baseband input, common mode VDD/2; about 34 uA of DC flows out of each pin into the filter |
+| BBP, BBN | analog in | baseband input, common mode VDD/2; each pin is one R2 (10 kohm) to amplifier A's summing node, and about 34 uA of DC flows out of it into the filter |
 | LO | digital in | 200 MHz square wave, 0 to VDD |
 | REF | digital in | 20 MHz reference clock for the sequencer |
 | IBIAS | analog in | 20 uA +/- 10% into the pin, which sits at 0.76 to 0.84 V; every converter tail runs at 25 times this current; off in power-down |
@@ -59,12 +59,14 @@ The figures below hold under these conditions, which are also the testbench's.
 | supply VDD | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
 | baseband source | 500 ohm per side, common mode VDD/2 |
-| input level | -26 dBm per tone (22 mV peak differential, referred to 100 ohm) |
+| input level | -26 dBm per tone at the pins (22 mV peak of the differential voltage at BBP and BBN, referred to 100 ohm) |
 | LO | 200 MHz, 0 to VDD, 100 ps edges, 50 ohm source |
 | REF | 20 MHz, 0 to VDD, 1 ns edges, 50 ohm source |
 | IBIAS | 20 uA +/- 10% from a current source whose compliance ends at VDD (a PMOS mirror in the testbench) |
 | RF load | 100 ohm differential, 1 pF from each pin to VSS |
 | RF chokes | 1 uH with 126 ohm series (Q of 10 at 200 MHz) from each pin to VDD |
+
+Each pin loads the 500 ohm source with one R2, so the voltage at the pins is about 0.4 dB below the filter's open-circuit voltage (20 log(10 kohm / 10.5 kohm), by hand), and a gain referred to that voltage reads about 0.4 dB lower than the figures here.
 
 The DC current of the main converter (about 2 mA per pin) flows in through the chokes, so the RF pins sit about 0.25 V below VDD in operation. The chokes are part of the supply current and of the active power below.
 
@@ -93,7 +95,7 @@ The wake-up plot comes from the top run of `make signoff` at tt in the clean-clo
 
 ## Power-up
 
-A supply detector holds the sequencer in reset until VDD has passed about one PMOS threshold and a short release timer has run (1.13 V at tt, 1.25 V at ss_cold and 1.01 V at ff_hot on a 10 us ramp), so EN may be tied high or driven from a host register. It also resets the sequencer after every supply dip that it sees. It keeps a copy of the supply that follows VDD with a time constant of 0.3 to 0.55 us, and when VDD falls about one PMOS threshold below that copy it holds the sequencer in reset until VDD is back and the timer has run again. No order between VDD, IBIAS and EN is needed, because READY also waits for the tail current. With EN tied high the sequence starts at the release and READY rises about 1.15 us later. With EN low through the ramp nothing starts, the macro draws under 1 uA once the ramp has ended, and the wake-up from EN is the normal 1.14 us. The RF pins stay within 5 mV of VDD during a 1 us ramp (run P).
+A supply detector holds the sequencer in reset until VDD has passed about one PMOS threshold and a short release timer has run (1.13 V at tt, 1.25 V at ss_cold and 1.01 V at ff_hot on a 10 us ramp), so EN may be tied high or driven from a host register. It also resets the sequencer after every supply dip that it sees. It keeps a copy of the supply that follows VDD with a time constant of 0.3 to 0.55 us, and when VDD falls about one PMOS threshold below that copy it holds the sequencer in reset until VDD is back and the timer has run again. No order between VDD, IBIAS and EN is needed, because READY also waits for the tail current. With EN tied high and a ramp of 1 us or faster, the sequence starts at the release and READY rises about 1.15 us later. A 10 us ramp of the whole macro fails to give the normal sequence at ss_cold. The sequencer raised its amplifier enable on time, but the AMP_EN net stayed at 0.2 to 0.6 V for about 1.25 us, until VDD had reached about 1.55 V, close to the bottom of its range. The amplifier step waits for that, so READY came 2.33 us after the release (1.58 us at tt and 1.38 us at ff_hot, run W). The steps keep their order and READY still waits for the tail current. With EN low through the ramp nothing starts, the macro draws under 1 uA once the ramp has ended, and the wake-up from EN is the normal 1.14 us. The RF pins stay within 5 mV of VDD during a 1 us ramp (run P).
 
 | corner | case | VDD at release (V) | READY (us from the start of the 1 us ramp) | READY after EN (us) | RF pins from VDD, whole run (V) |
 |---|---|---|---|---|---|
@@ -108,7 +110,8 @@ The detector was run with these supply edges and dips, with EN tied high and the
 
 | supply event | result | run |
 |---|---|---|
-| ramp from 0 V in 50 ns, 1 us or 10 us | every flop reset at the release, normal sequence | D, P, the detector bench in run P |
+| ramp from 0 V in 50 ns or 1 us | every flop reset at the release, normal sequence | D, P |
+| ramp from 0 V in 10 us | every flop reset at the release, but the whole macro fails to give the normal sequence at ss_cold, because the amplifier step waits until VDD is about 1.55 V, and READY comes 2.33 us after the release | the detector bench in run P, W |
 | dip to 0 V or 0.4 V with 50 ns or 200 ns edges, 0.5 us at the bottom | every flop reset, READY again 1.11 to 1.15 us after the release, at every corner | D |
 | dip to 0 V or 0.4 V with edges from 50 ns to 5 us | reset at every corner | the detector alone in plain ngspice decks that are not kept, schematic |
 | dip to 0.7 to 0.8 V with 50 ns edges at ss_cold | not reset, the flops keep their state and READY stays high while the analog blocks recover | the detector alone, and the dip bench's deck with its first dip at 0.75 V, in plain ngspice, schematic |
@@ -186,6 +189,7 @@ Every figure is from a transistor simulation, on the core's schematic or on its 
 | N | `make noise`, 2026-12-20 | extracted |
 | P | `make powerup`, 2026-12-20, on the tree of the commit "Power-up table: no gain figure where READY never rose; sequencer document points to the detector's" | extracted |
 | D | the dip bench (benches/dip.sp) in run E: the detector and the sequencer's transistor netlist, the four dips in turn, 20 mV of ripple at 1 MHz | schematic (the detector and the sequencer's cells) |
+| W | a plain ngspice deck of the whole macro that is not kept, VDD ramped from 0 V to the corner's supply in 10 us at tt, ss_cold and ff_hot, the sequencer as kit cells on transistors, EN tied high through 100 ohm, IBIAS from a PMOS mirror on the same rail, the RF load of the operating conditions, LO held low | extracted |
 | B | `signoff sim signoff/okavi.toml bias --corner CORNER --samples 0`, and with `--at ibias=22e-6` at ss_cold, 2026-12-20, on the tree of the commit "IBIAS switch in the input diode's drain-to-gate link, tail ramp from the pin, tail-on flag for the sequencer; top bench with a late host bias source; wake measure that may report no READY" | schematic (the bias block alone) |
 | R | `make ripple`, 2026-12-20, on the tree of the commit "Supply detector release row on the por bench" | extracted |
 | F | `signoff sim signoff/okavi.toml fb_trim trim_dac --corner tt,ss_cold,ff_hot --samples 0`, 2026-12-20, on the tree of the commit "Carrier DAC on one summing node with fingered bits ..." | schematic (the feedback network or the DAC alone) |
@@ -197,7 +201,7 @@ The signal path is that of the bias tolerance work in every run: the 100 ohm deg
 
 | parameter | limit | corner | schematic (S) | extracted (E) | extracted, mismatch (M) | model |
 |---|---|---|---|---|---|---|
-| conversion gain (dB), 5 MHz at -26 dBm | -7.5 to -4.5 | tt | -6.10; -6.17 to -6.00 | -6.10; -6.15 to -6.06 | -6.26 to -6.00 | -6.11 |
+| conversion gain (dB), sideband over the differential voltage at BBP and BBN, 5 MHz at -26 dBm there | -7.5 to -4.5 | tt | -6.10; -6.17 to -6.00 | -6.10; -6.15 to -6.06 | -6.26 to -6.00 | -6.11 |
 | | | ss_cold | -6.96 | -6.94 | -7.13 to -6.85 | -6.96 |
 | | | ff_hot | -5.05 | -5.06 | -5.19 to -4.95 | -5.07 |
 | two-tone IM3 (dBc), 4 and 5 MHz at -26 dBm each | at most -40 | tt | -81.5; -82.3 to -80.4 | -80.5; -81.6 to -79.6 | -81.5 to -79.8 | -83.6 |

@@ -120,7 +120,7 @@ A rule on EN would be broken in ordinary use, so the macro has its own supply de
 
 ### Figures
 
-The power-up bench (benches/powerup.sp) runs the whole macro with the sequencer as kit cells at transistor level, so the flops power up as transistors. VDD ramps from 0 to the corner's supply in 1 us, which is what a load switch gives when it closes onto the radio's charged rail and the hardest case for the chokes. A regulator's soft start is slower, and the flops see that as the same rise. The host's baseband, LO, REF and IBIAS mirror are on the same rail and scale with it, and LO and REF run throughout. With EN low through the ramp, EN rises 112 ns after it. With EN tied high, EN follows VDD. "Flops set at release" is read 5 ns before EN_SEQ rises, and a legal state is one that the sequence passes through from reset.
+The power-up bench (benches/powerup.sp) runs the whole macro with the sequencer as kit cells at transistor level, so the flops power up as transistors. VDD ramps from 0 to the corner's supply in 1 us, which is what a load switch gives when it closes onto the radio's charged rail and the hardest case for the chokes. A regulator's soft start is slower. The flops see that as the same rise, but at ss_cold the whole macro does not (the datasheet's power-up section). The host's baseband, LO, REF and IBIAS mirror are on the same rail and scale with it, and LO and REF run throughout. With EN low through the ramp, EN rises 112 ns after it. With EN tied high, EN follows VDD. "Flops set at release" is read 5 ns before EN_SEQ rises, and a legal state is one that the sequence passes through from reset.
 
 Figures from `make powerup` on the extracted core, on the tree of the commit "Power-up table: no gain figure where READY never rose; sequencer document points to the detector's" (2026-12-20):
 
