@@ -95,7 +95,7 @@ The wake-up plot comes from the top run of `make signoff` at tt in the clean-clo
 
 ## Power-up
 
-A supply detector holds the sequencer in reset until VDD has passed about one PMOS threshold and a short release timer has run (1.13 V at tt, 1.25 V at ss_cold and 1.01 V at ff_hot on a 10 us ramp), so EN may be tied high or driven from a host register. It also resets the sequencer after every supply dip that it sees. It keeps a copy of the supply that follows VDD with a time constant of 0.3 to 0.55 us, and when VDD falls about one PMOS threshold below that copy it holds the sequencer in reset until VDD is back and the timer has run again. No order between VDD, IBIAS and EN is needed, because READY also waits for the tail current. With EN tied high and a ramp of 1 us or faster, the sequence starts at the release and READY rises about 1.15 us later. A 10 us ramp of the whole macro fails to give the normal sequence at ss_cold. The sequencer raised its amplifier enable on time, but the AMP_EN net stayed at 0.2 to 0.6 V for about 1.25 us, until VDD had reached about 1.55 V, close to the bottom of its range. The amplifier step waits for that, so READY came 2.33 us after the release (1.58 us at tt and 1.38 us at ff_hot, run W). The steps keep their order and READY still waits for the tail current. With EN low through the ramp nothing starts, the macro draws under 1 uA once the ramp has ended, and the wake-up from EN is the normal 1.14 us. The RF pins stay within 5 mV of VDD during a 1 us ramp (run P).
+A supply detector holds the sequencer in reset until VDD has passed about one PMOS threshold and a short release timer has run (1.13 V at tt, 1.25 V at ss_cold and 1.01 V at ff_hot on a 10 us ramp), so EN may be tied high or driven from a host register. It also resets the sequencer after every supply dip that it sees. It keeps a copy of the supply that follows VDD with a time constant of 0.3 to 0.55 us, and when VDD falls about one PMOS threshold below that copy it holds the sequencer in reset until VDD is back and the timer has run again. No order between VDD, IBIAS and EN is needed, because READY also waits for the tail current. With EN tied high and a ramp of 1 us or faster, the sequence starts at the release and READY rises about 1.15 us later. A 10 us ramp of the whole macro fails to give the normal sequence at ss_cold. The sequencer raised its amplifier enable on time, but the AMP_EN net stayed at 0.2 to 0.6 V for about 1.25 us, until VDD had reached about 1.55 V, close to the bottom of its range. The amplifier step waits for that, so READY came 2.33 us after the release (1.58 us at tt and 1.38 us at ff_hot, run W). The steps keep their order. With EN low through the ramp nothing starts, the macro draws under 1 uA once the ramp has ended, and the wake-up from EN is the normal 1.14 us. The RF pins stay within 5 mV of VDD during a 1 us ramp (run P).
 
 | corner | case | VDD at release (V) | READY (us from the start of the 1 us ramp) | READY after EN (us) | RF pins from VDD, whole run (V) |
 |---|---|---|---|---|---|
